@@ -1,0 +1,130 @@
+Design review
+=============
+
+The design
+----------
+
+We build one differential charge-recycling channel on SKY130 and the SPUD tool that sizes it. The channel is a full H-bridge with four flipping MiM capacitors (n = 4). It drives a capacitive ultrasound transducer at 850 kHz from a 1.62 to 1.98 V supply. Between the two supply plateaus of each half period the capacitors take charge off the load in a falling staircase, the load is shorted, and the capacitors hand the charge back so that the load starts the next plateau at Vflip. The supply then only tops the load up from Vflip to VDD.
+
+This note is the project's record of the design review of the channel plan and of the cases filed in issue 6. Each row gives the failing case in one line, its severity, the fix or the reason for none, and the test or run that covers it.
+
+- Most covers are cells, benches or SPUD parts that are not built yet. Such a row says so and names the part that will carry the test.
+- Each part that is not built yet also stands as a row in signoff/pending.
+
+Findings of the design review
+-----------------------------
+
+The design review of the channel plan has seven serious findings in its section "Serious" and seven minor ones in its section "Minor". The channel plan carries each fix. We number them S1 to S7 and M1 to M7 in the review's order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 31 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Class-D ran through the same non-overlap generator, so the no_nonoverlap fault raised both modes and charge_ratio peaked at 0.36 to 0.39, under its 0.45 limit.
+     - serious
+     - The class-D phases get a 2 ns bench dead time, the patch bypasses only the eight flip-phase delays, and the bench drives the recycling phases with the 1 ns sequencer overlap. If the real design still stays under the limit, the fault stays listed as a miss with its measured figure, and the design is not weakened to catch it.
+     - The no_nonoverlap fault with its one-point charge_ratio row at ff_low, −40 C, 1.98 V. Not built yet. It needs the channel netlist, the drive bench and nonoverlap_cell (issue 4).
+   * - S2
+     - short_flip_cap merges the top plate of capacitor 2 into VSS, so an ``.ic`` or a probe on that net voids the run or starts it cold.
+     - serious
+     - The drive bench names only the channel's ports and sets no ``.ic`` inside the channel. The flipping capacitors start from 0 V, and the stress probes move to a bench of their own.
+     - The short_flip_cap fault with its one-point vflip_ratio row at ss_low, −40 C, 1.62 V. Not built yet. It needs the channel layout and the drive bench.
+   * - S3
+     - An ``.ic`` on both ends of LS shorts the inductor at the operating point, and without a motional current the load still drifts 2.07% after four periods.
+     - serious
+     - SPUD solves the motional branch as a phasor and sets LS and CS element initial conditions with ``uic``. The specification adds charge_steady_state beside steady_state.
+     - The steady_state and charge_steady_state rows at all 24 points. Not built yet. They need the drive bench, and the phasor solution comes with the SPUD models (issue 3).
+   * - S4
+     - The boosted gate reaches about 2.8 V, so a pfet on it in the VDD well forward-biases by about 1 V, a single pull-down sees 2.5 to 3.3 V, and a boost referenced to the capacitor side overstresses at the first charge step and at power-up.
+     - serious
+     - Every bootstrap pfet sits in its own n-well tied to the boosted node, the gate pull-down is a stacked pair with its middle gate at VDD, and the boost is a regulated Vgs. A stress bench covers a steady period and a cold start.
+     - The stress row of flip_switch and the wells of its layout (issue 2). The channel stress bench repeats the check on the whole channel and is not built yet.
+   * - S5
+     - ``set rndseed`` in .spiceinit does not fix the mismatch draws of ngspice-45, and ``reset`` draws again, so the two modes of one sample saw different devices.
+     - serious
+     - The SPUD runner renders ``.option seed=N`` into every deck, and a test runs one sample twice and across the mode change and requires identical figures. signoff states that it sets the seed of its own runs and keeps a sample's mismatch across ``alterparam`` and ``reset``, so the finding bears on the SPUD runner.
+     - The repeat test of the SPUD runner. Not built yet. The runner has no issue yet.
+   * - S6
+     - A 20 s deck was assumed where stand-ins took 41 to 88 s, and fault rows re-simulated every point of a locked row, which put CI at 66 to 186 minutes against 60.
+     - serious
+     - Faults name one-point project rows, the corners drop to 24 points, the deck target is 40 s with merged fingers and BVD initial conditions, and the first channel bench measures the real extracted deck time.
+     - The deck-time record of the first channel bench. Not built yet. The extracted bench time of flip_switch and the CI time go into the section "CI time" of the project overview "SPUD and the charge-recycling transducer channel".
+   * - S7
+     - A transistor-level NSGA-II search with 50 trials per generation costs about 26 hours per generation on 2 cores.
+     - serious
+     - The search is staged (models and a lumped deck, then 8 samples, then 40 samples on the final front only), capped by trial count, and prints its expected time before it starts.
+     - The recorded time of the first optimiser study. Not built yet. The SPUD optimiser has no issue yet.
+   * - M1
+     - The kit's MiM generator draws units of at most 30 × 30 µm at a 31.2 µm pitch, so 4 × 40 pF takes 89,600 µm² and Cf of 50 pF brings the channel to about 147,600 µm².
+     - minor
+     - Cf stays at or below 45 pF. Larger plates drawn directly, or circuits under the capacitors, buy back margin.
+     - The area row of the channel. Not built yet. It needs the channel layout.
+   * - M2
+     - The RC corners move t_nov by −26% and +32%, and the xhigh_po model has no temperature coefficient in ngspice, so silicon at 125 C can be about 20% faster than any simulated t_nov.
+     - minor
+     - A nominal t_nov near 2.5 ns, with the hot derating worked by hand in the design notes. Case 2 of issue 6 turns that derating into a row.
+     - The rows of nonoverlap_cell (issue 4). Not built yet.
+   * - M3
+     - The hold switch sits inside every sharing loop, so the held output dips about 0.24 V below VSS at the first discharge step.
+     - minor
+     - The hold switches are sized for a dip under 0.2 V at every corner, and the stress bench reports the dip.
+     - The dip figure of the channel stress bench. Not built yet.
+   * - M4
+     - Drift and model error come out negative, and signoff fails a figure that meets a lone maximum only by being negative.
+     - minor
+     - The benches print magnitudes, as the row texts of the specification say.
+     - The tests of the drive bench post script. Not built yet.
+   * - M5
+     - Sampling Vflip just before the high-side switch turns on read 0.758 at 1 ns overlap, because NH was already on.
+     - minor
+     - Vflip is sampled at the falling edge of the S1 phase input that ends the rising staircase.
+     - The vflip_ratio measurement of the drive bench and the tests of its post script. Not built yet.
+   * - M6
+     - The published efficiency expression gives 0.805 where the ideal-switch bench gives 0.592, so the error over the expression is about 27%.
+     - minor
+     - The error is taken over the expression. The stretch row efficiency_vs_equation is expected to stay unmet, and the datasheet explains why.
+     - The stretch row efficiency_vs_equation, which gates nothing, and the SPUD model tests of the published expression (issue 3). Not built yet.
+   * - M7
+     - ``make yield`` runs 200 samples, which take about 25 minutes on 8 cores and several hours on 2 cores.
+     - minor
+     - The project overview states the time, and the run stays out of CI.
+     - No test is needed. The statement stands in the project overview, and ``make yield`` itself is not built yet.
+
+Cases of issue 6
+----------------
+
+Issue 6 holds three cases from a second reading of the plan, none of them simulated there. We have not simulated cases 1 and 2 either, because the parts they concern are not built. Their rules are written here as the description of those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Fix or rule
+     - Covered by
+   * - 1
+     - Taking every phase low at the end of plateau + at 1.98 V leaves CS to return about 14 pC to the floating CP, so an output leaves the rails by at least 0.3 V and PL or NH sees about 2.3 V.
+     - not built yet
+     - The channel enters idle only through the stop sequence. The staircase finishes, the short state (PL and NL high) holds for at least 10 µs, and then every phase goes low. The channel stress bench runs this stop after its steady period and holds every device to the stress limits through it.
+     - The channel stress bench. Not built yet. Its row stands in signoff/pending.
+   * - 2
+     - The optimiser is rewarded for a short resistor, and a 10-square cell that simulates 1.33 ns at low RC gives about 1.01 ns on silicon at 125 C, which leaves nothing for driver skew after the 1 ns sequencer overlap.
+     - not built yet
+     - A project row of nonoverlap_cell, also used as a constraint of the optimiser, requires the simulated low-RC t_nov times 0.76 to exceed 1 ns plus the worst gate-driver skew. The factor 0.76 is the card's tc1 of −2.47e-3/K over the 98 K from 27 C to 125 C. With the 0.3 ns skew at the top of what the review saw, the simulated t_nov must reach 1.71 ns, above the 1.5 ns floor of the rising-delay row in issue 4.
+     - The row of nonoverlap_cell (issue 4) and the constraint of the SPUD optimiser. Not built yet. Both stand in signoff/pending.
+   * - 3
+     - The mid-rail nfet gates reach 2.8 to 3.0 V over a bulk at VSS, so a 1.98 V bound on \|Vgb\| in every state can't be met, though the inverted channel shields the oxide.
+     - handled
+     - The flip_switch stress measurement counts \|Vgb\| only in accumulation (an nfet gate below its bulk, a pfet gate above its well) and holds \|Vgs\| and \|Vgd\| to 1.98 V at all times, so the oxide limit is unchanged.
+     - flip_switch stress row
+
+Changes to the plan
+-------------------

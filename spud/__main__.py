@@ -1,0 +1,5 @@
+import sys
+
+from spud.cli import main
+
+sys.exit(main())

@@ -1,0 +1,7 @@
+.subckt one_nfet D G S B
+XM D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+
+.subckt one_pfet D G S B
+XM D G S B sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends

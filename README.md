@@ -1,0 +1,94 @@
+# SPUD and the charge-recycling transducer channel
+
+## The design
+
+We design one differential channel that drives a capacitive ultrasound transducer at 850 kHz from a 1.62 to 1.98 V supply on SKY130, and SPUD, the Python tool that sizes such channels.
+
+The channel is a full H-bridge with four flipping MiM capacitors (n = 4). Each capacitor has its bottom plate on VSS, and its flip switches steer the top plate to either output. Between the two supply plateaus of every half period the capacitors take charge off the load in a falling staircase, the load is shorted, and the capacitors hand the charge back in reverse order. The load then starts the next plateau at Vflip of the opposite polarity, and the supply only tops it up from Vflip to VDD. The transducer is a Butterworth-Van Dyke load, stated once in spec/channel.toml. It is a bench element and never part of the signed-off block.
+
+SPUD keeps the whole design in one sizing file, design/sizing.toml. The netlist writer, the Magic layout generator and the bench post scripts all read it.
+
+- Its models predict Vflip from charge balance, the published efficiency, the supply charge of both drive modes and the steady state of the transducer.
+- Its runner runs ngspice decks with fixed seeds on a local process pool.
+- Its optimiser sizes the switches, the flipping capacitors and the non-overlap time in stages, from the models up to Monte Carlo on the extracted channel.
+
+The models (issue 3), the runner and the optimiser are not built yet and stand on the pending list.
+
+The first cell is flip_switch, the bootstrapped nfet_01v8 switch of the mid-rail capacitors. The channel itself has no netlist, layout or bench yet, so its sign-off stays open with every row on the pending list.
+
+## Tools
+
+The project needs `signoff`, which judges what we built and builds nothing itself. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and it is not a sign-off.
+
+It also needs ngspice 45, Magic, Netgen and KLayout on PATH, the sky130A kit in `$PDK_ROOT`, and Python 3.11 or newer. The spud package depends on numpy, sympy and matplotlib, and its tests on pytest.
+
+## Setting up a fresh machine
+
+Two commands build and check everything from source.
+
+```
+make
+make test
+```
+
+`make` builds every netlist and layout from source and signs off every configuration. `make test` runs the unit tests. The Makefile also has the targets below.
+
+| target | what it does |
+|---|---|
+| `all` | the default, which runs `netlists`, `layouts` and `signoff` |
+| `netlists` | writes the sized netlists under build/ |
+| `layouts` | draws the layouts under build/ with Magic |
+| `signoff` | runs `signoff run` on every configuration |
+| `test` | runs the unit tests |
+
+CI runs `.ci/run`. It installs any missing Debian package and the spud package with its test extra (`pip install -e '.[test]'`), runs `make test` and then `make`, and prints the pending list. It fails unless signoff/flip_switch.toml ends `SIGNOFF PASS` and signoff/adiabatic_channel.toml ends `SIGNOFF OPEN`. Any further configuration must end `SIGNOFF PASS`. The script works with an empty HOME.
+
+## Sign-off configurations
+
+| configuration | block | expected last line |
+|---|---|---|
+| signoff/flip_switch.toml | the flip switch cell, with its own project rows | SIGNOFF PASS |
+| signoff/adiabatic_channel.toml | the channel, against the locked specification, with no layout yet | SIGNOFF OPEN |
+
+The channel's limits in signoff/adiabatic_channel.limits.toml and the load in spec/channel.toml are locked copies, and we never edit them. `signoff run` compares them with their originals in its lock check.
+
+## The pending list
+
+signoff/pending holds one row for each item that is not met yet, as a key, two spaces and a plain reason.
+
+- A key is NAME:CHECK or NAME:CHECK:ITEM, for example `adiabatic_channel:spec:vflip_ratio`.
+- When NAME is a configuration, signoff judges the row. A failing item under it is printed as open, and the run ends `SIGNOFF OPEN` instead of `SIGNOFF FAIL`. Such a row needs a reason of three words or more.
+- A row under which nothing fails is an error. We remove each row as soon as its item passes.
+- Rows whose first part is `planned` name work that signoff cannot see yet. These are faults with no `[[fault]]` entry, views, own checks and runs, SPUD parts and later cells. They are our own list, and we remove each one when its part lands.
+- Lines that start with `#` and blank lines are ignored. We tried both with signoff 1.6c.
+
+## Repository layout
+
+| path | contents |
+|---|---|
+| spud/ | the Python package |
+| spec/channel.toml | drive and load, locked |
+| design/sizing.toml | the chosen sizes |
+| netlist/ | subcircuit templates |
+| layout/ | Magic Tcl generator |
+| benches/ | ngspice decks and post scripts |
+| rules/ | own layout rules |
+| signoff/ | configurations, locked limits, pending list |
+| xschem/, veriloga/ | symbol and behavioural model |
+| tests/cases/, tests/fixtures/, tests/faults/ | own inputs, outside inputs, fault patches |
+| doc/ | datasheet, design notes, design_review.rst |
+| .ci/run | the CI script |
+| pyproject.toml | the spud package |
+
+The folders of parts that are not built yet, such as rules/, xschem/ and veriloga/, appear when those parts land.
+
+## Yield run
+
+`make yield` is planned and not built yet. It will run 200 mismatch samples at ss_low through the SPUD runner on the extracted netlist. It is not part of CI, because it takes about 25 minutes on 8 cores at 60 s a deck and several hours on 2 cores. It stands on the pending list until it exists.
+
+## CI time
+
+| run | time |
+|---|---|
+| `.ci/run` on a clean clone | not measured yet |
+| one extracted flip_switch deck | not measured yet |
