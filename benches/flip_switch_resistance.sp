@@ -6,7 +6,7 @@ Flip switch on-resistance, turn-on time and bare-device check
 
 * SUPPLY AND ENABLE
 VSUPPLY vdd 0 {vdd}
-VENABLE en 0 pulse(0 {vdd} 1n 0.3n 0.3n 20n 100n)
+VENABLE en 0 pulse(0 {vdd} 1n 0.3n 0.3n 12n 100n)
 
 * CELL, CAP HELD AND OUT A STEP BELOW
 VCAP cap 0 {fraction*vdd}
@@ -25,6 +25,7 @@ let ron_max = 0
 let turn_on_max = 0
 let gate_half = 0
 let ron_half = 0
+let use_charge_pc = 0
 
 * CAP LEVELS
 foreach level 0.15 0.3 0.5 0.7 0.85
@@ -32,8 +33,8 @@ foreach level 0.15 0.3 0.5 0.7 0.85
   reset
   tran 5p 15n
   let conductance = abs(i(vout))/0.01
-  meas tran ron_final find conductance at=14n
-  meas tran gate_final find v(xdut.gate) at=14n
+  meas tran ron_final find conductance at=12n
+  meas tran gate_final find v(xdut.gate) at=12n
   meas tran enable_half when v(en)=0.5*v(vdd) rise=1
   let ninety = 0.9*ron_final
   meas tran conducting when conductance=ninety rise=1
@@ -51,6 +52,17 @@ foreach level 0.15 0.3 0.5 0.7 0.85
   end
 end
 
+* CHARGE TAKEN PER USE
+* One whole on and off cycle at two thirds of VDD, the highest level that
+* capacitors 2 and 3 reach. The through current cancels in the sum of the two
+* sources, which leaves the charge that the cell sends to VDD and VSS.
+alterparam fraction = 0.667
+reset
+tran 5p 25n
+meas tran charge_cap integ i(vcap) from=0.5n to=25n
+meas tran charge_out integ i(vout) from=0.5n to=25n
+let use_charge_pc = -(charge_cap + charge_out)*1e12
+
 * BARE DEVICE AT HALF VDD
 let bare_value = gate_half
 alterparam bare_gate = $&bare_value
@@ -66,5 +78,6 @@ echo "gate_half_v = $&gate_half"
 echo "ron_half_ohm = $&ron_half"
 echo "ron_bare_ohm = $&ron_bare"
 echo "ron_check_pct = $&check"
+echo "use_charge_pc = $&use_charge_pc"
 .endc
 .end

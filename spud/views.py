@@ -34,7 +34,7 @@ def check_size(path, block, key, value):
         raise ViewError(f"{path}: {name} is not a number")
     if not math.isfinite(value) or value <= 0:
         raise ViewError(f"{path}: {name} must be positive, not {value}")
-    if key.endswith("_fingers") and not isinstance(value, int):
+    if (key == "fingers" or key.endswith("_fingers")) and not isinstance(value, int):
         raise ViewError(f"{path}: {name} must be a whole number of fingers")
 
 

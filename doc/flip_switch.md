@@ -1,0 +1,66 @@
+# Flip switch
+
+## The design
+
+flip_switch connects a mid-rail flipping capacitor (CAP) to an output (OUT) through one nfet_01v8, XSWITCH, whose gate is bootstrapped above the capacitor voltage. It serves capacitors 2 and 3, whose top plates move between about 0.17 and 0.83 VDD, where a plain transmission gate barely conducts at ss, 1.62 V and −40 C. One active-high input, EN, turns it on. Sizes live in design/sizing.toml, and `spud netlist` renders netlist/flip_switch.spice from them.
+
+| port | direction | description |
+|---|---|---|
+| CAP | inout | flipping capacitor top plate |
+| OUT | inout | transducer output |
+| EN | input | phase input, active high |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+The cell has three voltage domains.
+
+- The logic runs between VSS and VDD. EN_BAR is EN inverted. EN_BAR_LATE is a copy of EN_BAR delayed by a weak inverter loaded with a small MiM capacitor (XDELAY), about 0.4 ns. EN_BAR_SHORT is a copy delayed by two plain inverters.
+- The boost domain floats between BOOST_BOTTOM and BOOST_TOP, the two plates of the boost capacitor XBOOST. When the switch is on, BOOST_BOTTOM follows CAP through XTRACK and BOOST_TOP sits a boost voltage above it.
+- GATE swings from VSS to BOOST_TOP.
+
+XCHARGE and XPASS, the two pfets that touch BOOST_TOP, sit in their own n-well tied to BOOST_TOP. Every other pfet sits in the VDD well.
+
+## Normal operation
+
+### Off
+
+With EN low, XCLEAR and XHOLD hold BOOST_BOTTOM at VSS and XCHARGE charges BOOST_TOP to VDD, so XBOOST stores VDD. The two series pfets XOFF_ENABLE and XOFF_LATE hold PASS_GATE at VDD, which keeps XPASS off. The stack XCASCODE, XRELEASE and XENGAGE holds GATE at VSS.
+
+### Turn-on
+
+1. EN rises. XOFF_ENABLE opens and XON pulls PASS_GATE to BOOST_BOTTOM, which XHOLD still holds at VSS. EN_BAR_SHORT releases the stack.
+2. XPASS connects BOOST_TOP to GATE. XCHARGE keeps feeding BOOST_TOP from VDD while GATE is low, so most of the gate charge comes from VDD and not from XBOOST.
+3. EN_BAR_LATE falls and XHOLD lets go of BOOST_BOTTOM. With GATE near VDD, XTRACK pulls BOOST_BOTTOM up to CAP and the whole boost domain rises with it. GATE ends a boost voltage above CAP, and XFOLLOW keeps PASS_GATE on BOOST_BOTTOM so that XPASS never sees more than the boost voltage.
+
+Holding BOOST_BOTTOM at VSS while the gate charges is what keeps it from being dragged below VSS. Without the hold, BOOST_TOP droops as it feeds the gate, and the floating bottom plate follows it down by several hundred millivolts, which overstresses every device with its gate at VDD and its source on BOOST_BOTTOM.
+
+### On
+
+GATE sits at CAP plus the boost voltage, which is VDD scaled by the ratio of XBOOST to everything the boost domain drives. That boost is a fraction of VDD and not a regulated Vgs; we discuss this under changes to the plan.
+
+### Turn-off
+
+1. EN falls. XCLEAR pulls BOOST_BOTTOM towards VSS and PASS_GATE follows it through XFOLLOW and XCOUPLE, so XPASS stays on and GATE comes down with BOOST_TOP. Every device of the boost domain keeps the boost voltage or less across it.
+2. About 0.4 ns later EN_BAR_LATE rises. XOFF_LATE lifts PASS_GATE to VDD, which turns XPASS off, and the stack pulls GATE to VSS. By then GATE is near the boost voltage and no higher, so XCASCODE sees less than VDD.
+3. XCHARGE recharges BOOST_TOP to VDD.
+
+While XCLEAR pulls BOOST_BOTTOM down, XTRACK is still on and a small current flows from CAP to VSS. The resistance bench reports the charge that one whole on and off cycle takes from CAP and OUT as use_charge_pc, at two thirds of VDD. It includes the charge that lifts the boost domain to CAP, which every switch bootstrapped from its input pays. The channel's drive bench will show what this costs in Vflip.
+
+## Verification
+
+The cell's rows are in signoff/flip_switch.limits.toml, at the six corners of the channel and at −40 and 125 C and 1.62 and 1.98 V at each. Three benches measure them on the extracted netlist.
+
+- The resistance bench holds CAP at 0.15, 0.3, 0.5, 0.7 and 0.85 VDD with OUT 10 mV below, turns the switch on for 12 ns, and takes the resistance 11 ns after EN rises. It prints the largest resistance and the slowest turn-on, from EN crossing half VDD to 90% of the final conductance. At half VDD it also runs the bare main nfet with its gate held at the boosted voltage that the cell showed, and prints the difference as ron_check_pct.
+- The stress bench loads CAP with a 40 pF flipping capacitor and OUT with the load's 40 pF, starts them from the voltages of nine turn-ons (the cold start with CAP at 0 V and OUT at VDD, four charge steps with CAP a third of VDD above OUT, and the four mirrored discharge steps), and runs each for 12 ns on and 8 ns off. spud.stress reads the waveforms.
+- The leakage bench holds 1 V across the off switch in both directions at tt and 27 C.
+
+### How stress is counted
+
+spud.stress reports, for every MOS device, |Vgs|, |Vgd|, |Vds| and the gate-to-bulk voltage in accumulation only, that is an nfet gate below its bulk or a pfet gate above its well. With a channel present the gate oxide sees Vgs and Vgd, not Vgb, so a boosted nfet with its bulk at VSS is judged by its Vgs and Vgd. The stress row counts a voltage only where a device holds it for 0.5 ns. The bench's enable edges take 0.3 ns, and the output of every CMOS inverter kicks past its rail by a few tens of millivolts for about one edge. The row's figure leaves those kicks out, and the instantaneous peak is printed as stress_peak_v in a stretch row. Figures are printed to the millivolt, because ngspice's relative tolerance of 1e-3 is about 2 mV at 1.98 V.
+
+## Changes to the plan
+
+- **The boost is a fraction of VDD.** The plan asks for a regulated Vgs. We have no reference in the cell, and a regulator would draw current in idle, where the channel may take 1 µA in all. The boost is set by capacitor ratio, and we bound the stress by sequence instead. The boost is referenced to CAP, the gate charges from VDD while the boost bottom is held at VSS, the turn-off takes the whole boost domain down before the stack engages, and the stack itself engages late. At 1.62 V the boost still leaves the resistance well inside its row.
+- **The gate pull-down is a stack of three.** XCASCODE has its gate at VDD as the plan asks. XRELEASE (EN_BAR_SHORT) releases the stack at once when EN rises, and XENGAGE (EN_BAR_LATE) engages it only after the boost domain has come down, so that XCASCODE never sees the full boosted gate.
+- **|Vgb| is counted in accumulation only.** Any boosted nfet with its bulk at VSS has |Vgb| near 3 V when on, so the plan's 1.98 V bound on |Vgb| in every state cannot be met by any boosted switch (the second review of the plan, case 3). |Vgs| and |Vgd| stay bounded at all times.
+- **The stress row counts held voltages.** The row counts a voltage that a device holds for 0.5 ns, and the instantaneous peak stands as a stretch row.
+- **The main switch is 100 µm wide.** The plan's 50 µm needs 1.6 to 1.7 V of gate drive for 16 Ω, which a boost that is a fraction of VDD does not give at 1.62 V.
