@@ -1,0 +1,135 @@
+import math
+
+import pytest
+
+from bench_runner import BENCHES, CASES, SCHEMATIC, post_command, read_figures, run_bench, run_post
+
+LEVELS = (0.15, 0.3, 0.5, 0.7, 0.85)  # CAP over VDD, as the resistance deck steps it
+RISE_NS = 0.3  # EN edge in the resistance deck
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    runs = {}
+
+    def run(deck, cell):
+        if (deck, cell) not in runs:
+            folder = tmp_path_factory.mktemp(f"{deck}_{cell}")
+            runs[deck, cell] = run_bench(BENCHES / f"flip_switch_{deck}.sp", CASES / f"{cell}.spice", folder)
+        return runs[deck, cell]
+
+    return run
+
+
+def turn_on_ns(delay_ns):
+    # From the start of the EN ramp the gate is 1 - a exp(-t/tau) of its final
+    # value, with a = (tau/rise)(exp(rise/tau) - 1), so it reaches 90% at
+    # tau ln(10 a). EN crosses half VDD half way up the ramp.
+    spread = delay_ns / RISE_NS * (math.exp(RISE_NS / delay_ns) - 1)
+    return delay_ns * math.log(10 * spread) - RISE_NS / 2
+
+
+# RESISTANCE
+
+def test_resistance_by_hand(bench):
+    run = bench("resistance", "resistance_rising")
+    assert not run.errors, run.errors
+
+    # The stand-in's conductance is (V(gate)/VDD)/R, and the gate charges
+    # through an RC that settles to 1e-4 well before the deck reads it.
+    # Worst resistance at CAP 0.85 VDD, 10 + 10 * 0.85 = 18.5 ohm.
+    # Slowest gate at CAP 0.15 VDD, 1.2 - 0.4 * 0.15 = 1.14 ns.
+    # a = (1.14/0.3)(exp(0.3/1.14) - 1) = 1.1439, 1.14 ln(11.439) - 0.15 = 2.628 ns.
+    assert turn_on_ns(1.14) == pytest.approx(2.628, abs=1e-3)
+    assert run.figures["ron_ohm"] == pytest.approx(18.5, rel=1e-3)
+    assert run.figures["turn_on_ns"] == pytest.approx(turn_on_ns(1.14), abs=0.005)
+
+    # half VDD, 10 + 10 * 0.5 = 15 ohm, gate settled at VDD
+    assert run.figures["ron_half_ohm"] == pytest.approx(15.0, rel=1e-3)
+    assert run.figures["gate_half_v"] == pytest.approx(1.8, abs=1e-3)
+
+
+# Resistance in ohm and gate delay in ns against CAP over VDD, as in the stand-ins.
+LAWS = {
+    "resistance_rising": (lambda level: 10 + 10 * level, lambda level: 1.2 - 0.4 * level),
+    "resistance_falling": (lambda level: 32.1 - 12 * level, lambda level: 0.7 + 0.5 * level),
+}
+
+
+@pytest.mark.parametrize("cell", LAWS)
+def test_resistance_takes_the_worst_level(bench, cell):
+    resistance, delay = LAWS[cell]
+    run = bench("resistance", cell)
+    assert not run.errors, run.errors
+
+    # rising: worst resistance at 0.85, slowest turn-on at 0.15
+    # falling: worst resistance at 0.15, slowest turn-on at 0.85
+    assert run.figures["ron_ohm"] == pytest.approx(max(map(resistance, LEVELS)), rel=1e-3)
+    slowest = max(turn_on_ns(delay(level)) for level in LEVELS)
+    assert run.figures["turn_on_ns"] == pytest.approx(slowest, abs=0.005)
+
+
+def test_use_charge_by_hand(bench):
+    run = bench("resistance", "resistance_rising")
+    assert not run.errors, run.errors
+
+    # 20 uA times EN's area over VDD, 0.15 + 12 + 0.15 ns, is 0.246 pC
+    assert run.figures["use_charge_pc"] == pytest.approx(20e-6 * 12.3e-9 * 1e12, rel=0.01)
+
+
+def test_resistance_just_past_the_limit(bench):
+    run = bench("resistance", "resistance_falling")
+    assert not run.errors, run.errors
+
+    # 32.1 - 12 * 0.15 = 30.3 ohm, against the 30 ohm row that signoff judges
+    assert run.figures["ron_ohm"] == pytest.approx(30.3, rel=1e-3)
+    assert run.figures["ron_ohm"] > 30
+
+
+# LEAKAGE
+
+@pytest.mark.parametrize("cell", ["leakage_forward", "leakage_reverse"])
+def test_leakage_takes_the_worse_direction(bench, cell):
+    run = bench("leakage", cell)
+    assert not run.errors, run.errors
+
+    # 1.05 nS one way and 0.4 nS the other, with 1 V across: 1.05 nA, just past 1 nA
+    assert run.figures["off_leakage_na"] == pytest.approx(1.05, rel=1e-3)
+
+
+# FAILURES
+
+@pytest.mark.parametrize("cell", ["resistance_never_on", "resistance_off_at_top"])
+def test_resistance_without_conduction_fails(bench, cell):
+    run = bench("resistance", cell)
+
+    # The deck still echoes ron_ohm after the errors, so only the errors void the run.
+    assert run.errors or "ron_ohm" not in run.figures, f"ron_ohm = {run.figures['ron_ohm']} without an error"
+
+
+def test_stress_without_inner_nodes_fails(bench):
+    # The resistance stand-in has no en_bar, boost_top and the rest that the deck writes.
+    run = bench("stress", "resistance_rising")
+    post = run_post("stress", run.folder)
+
+    assert not list(run.folder.glob("stress_*.dat")) or post.returncode != 0
+    assert "stress_max_v" not in read_figures(post.stdout)
+
+
+# SCHEMATIC
+
+def test_stress_on_the_schematic(tmp_path):
+    run = run_bench(BENCHES / "flip_switch_stress.sp", SCHEMATIC, tmp_path, temp=27, vdd=1.98)
+    assert not run.errors, run.errors
+    assert run.figures["stress_cases"] == 9
+    written = sorted(path.name for path in tmp_path.glob("stress_*.dat"))
+    assert written == sorted(f"stress_{case}.dat" for case in range(1, 10))
+
+    # the row counts a voltage held for 0.5 ns
+    assert "--hold 0.5e-9" in post_command("stress")
+    post = run_post("stress", tmp_path)
+    assert post.returncode == 0, post.stderr
+    figures = read_figures(post.stdout)
+
+    # An idle inverter holds VDD across its off device, so the held figure is at least VDD.
+    assert 1.98 <= figures["stress_max_v"] <= figures["stress_peak_v"]
