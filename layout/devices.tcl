@@ -384,8 +384,7 @@ proc devices::outside {rect point} {
 # generator takes the width of one finger. So the generator gets w / nf.
 # Options other than -w, -l, -nf and -model go to the generator as they are,
 # for example -guard 1 for its own ring or -topc 0 for no upper gate contact.
-proc devices::mos {name x y options} {
-    set model [dict get $options model]
+proc devices::mos_parameters {name options} {
     set total [dict get $options w]
     set fingers [dict get $options nf]
     if {[dict exists $options m] && [dict get $options m] != 1} {
@@ -398,6 +397,13 @@ proc devices::mos {name x y options} {
     set parameters [dict remove $options model w]
     dict set parameters w $finger
     dict set parameters m 1
+    return $parameters
+}
+
+proc devices::mos {name x y options} {
+    set model [dict get $options model]
+    set parameters [mos_parameters $name $options]
+    set finger [dict get $parameters w]
 
     # Place the cell
     set cell [generate $model $parameters]
@@ -430,6 +436,19 @@ proc devices::nfet {name x y args} {
 proc devices::pfet {name x y args} {
     return [mos $name $x $y [options $args \
         {model sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 guard 0}]]
+}
+
+# A device's size and its columns relative to its lower left corner, before
+# it is placed, so that rows can line up on their columns
+proc devices::mos_shape {kind args} {
+    set options [options $args [list model sky130_fd_pr__${kind}_01v8 \
+        w 0.42 l 0.15 nf 1 guard 0]]
+    set parameters [mos_parameters $kind $options]
+    set cell [generate [dict get $options model] $parameters]
+    lassign [cell_box $cell] x0 y0 x1 y1
+    set local [mos_terminals $cell [dict get $parameters guard]]
+    return [dict create width [on_grid [- $x1 $x0]] height [on_grid [- $y1 $y0]] \
+        columns [lmap shape [dict get $local columns] {shift $shape [- $x0] [- $y0]}]]
 }
 
 # CAPACITORS
@@ -468,6 +487,17 @@ proc devices::mimcap {name x y args} {
         dict set result $key [shift [set $key] $origin_x $origin_y]
     }
     return $result
+}
+
+# A capacitor's size and its capm relative to its lower left corner, before
+# it is placed
+proc devices::mimcap_shape {args} {
+    set options [options $args {w 10 l 10}]
+    set cell [generate sky130_fd_pr__cap_mim_m3_1 [dict merge $options {nx 1 ny 1}]]
+    lassign [cell_box $cell] x0 y0 x1 y1
+    set capacitor [lindex [shapes $cell mimcap] 0]
+    return [dict create width [on_grid [- $x1 $x0]] height [on_grid [- $y1 $y0]] \
+        capacitor [shift $capacitor [- $x0] [- $y0]]]
 }
 
 # TAP RINGS

@@ -1,0 +1,709 @@
+namespace path {::tcl::mathop ::tcl::mathfunc}
+
+# DRAWING HELPERS
+
+proc centre_x {shape} {
+    return [lindex [devices::centre $shape] 0]
+}
+
+proc centre_y {shape} {
+    return [lindex [devices::centre $shape] 1]
+}
+
+proc column {device index} {
+    return [lindex [dict get $device columns] $index]
+}
+
+proc column_x {device index} {
+    return [centre_x [column $device $index]]
+}
+
+proc column_bottom {device index} {
+    return [lindex [column $device $index] 1]
+}
+
+proc column_top {device index} {
+    return [lindex [column $device $index] 3]
+}
+
+# Columns counted from the left, the generator's drains and sources
+proc even_columns {device} {
+    set result {}
+    for {set index 0} {$index < [llength [dict get $device columns]]} {incr index 2} {
+        lappend result $index
+    }
+    return $result
+}
+
+proc odd_columns {device} {
+    set result {}
+    for {set index 1} {$index < [llength [dict get $device columns]]} {incr index 2} {
+        lappend result $index
+    }
+    return $result
+}
+
+proc gate_pad {device} {
+    return [lindex [dict get $device gate] 0]
+}
+
+proc ring_x {ring side} {
+    return [centre_x [dict get $ring $side]]
+}
+
+proc ring_y {ring side} {
+    return [centre_y [dict get $ring $side]]
+}
+
+proc strap {y x0 x1} {
+    devices::wire m1 0.23 [list $x0 $y $x1 $y]
+}
+
+proc riser {x y0 y1} {
+    devices::wire m1 0.23 [list $x $y0 $x $y1]
+}
+
+proc link {x y0 y1} {
+    devices::wire m2 $::link_width [list $x $y0 $x $y1]
+}
+
+proc track {y x0 x1} {
+    devices::wire m3 $::track_width [list $x0 $y $x1 $y]
+}
+
+# Via1 and via2 stacked, from metal1 up to a track
+proc land {x y} {
+    devices::stack m1 m3 $x $y
+}
+
+# A via1 on a device column. A size change that moves the column away from
+# the planned height stops the script here rather than in DRC.
+proc column_via {device index y} {
+    if {$y < [column_bottom $device $index] + 0.1 || $y > [column_top $device $index] - 0.1} {
+        error "[dict get $device name] column $index does not reach y = $y"
+    }
+    devices::via via [column_x $device $index] $y
+}
+
+proc column_land {device index y} {
+    column_via $device $index $y
+    devices::via via2 [column_x $device $index] $y
+}
+
+# Where a column stops short of a wire's height, a metal2 stub reaches it
+proc column_reach {device index y} {
+    set low [+ [column_bottom $device $index] 0.25]
+    set high [- [column_top $device $index] 0.25]
+    set at [min [max $y $low] $high]
+    column_via $device $index $at
+    link [column_x $device $index] [min $at $y] [max $at $y]
+}
+
+proc union_box {devices} {
+    set result [dict get [lindex $devices 0] bbox]
+    foreach device $devices {
+        set result [devices::union $result [dict get $device bbox]]
+    }
+    return $result
+}
+
+proc expand {box left bottom right top} {
+    lassign $box x0 y0 x1 y1
+    return [list [- $x0 $left] [- $y0 $bottom] [+ $x1 $right] [+ $y1 $top]]
+}
+
+# Gates with several fingers have their contacts at alternate ends. Straps
+# join each end and a loop beside the device joins the straps. Returns the
+# loop's x and the y of its two ends.
+proc gate_loop {device side offset} {
+    lassign [dict get $device bbox] x0 y0 x1 y1
+    set middle [/ [+ $y0 $y1] 2.0]
+    set lower {}
+    set upper {}
+    foreach pad [dict get $device gate] {
+        if {[centre_y $pad] < $middle} {
+            lappend lower [centre_x $pad]
+            set lower_y [centre_y $pad]
+        } else {
+            lappend upper [centre_x $pad]
+            set upper_y [centre_y $pad]
+        }
+    }
+    if {$side eq "left"} {
+        set x [- $x0 $offset]
+        set lower_end [max {*}$lower]
+        set upper_end [max {*}$upper]
+    } else {
+        set x [+ $x1 $offset]
+        set lower_end [min {*}$lower]
+        set upper_end [min {*}$upper]
+    }
+    devices::wire m1 0.23 [list $lower_end $lower_y $x $lower_y \
+        $x $upper_y $upper_end $upper_y]
+    return [list $x $lower_y $upper_y]
+}
+
+# A landing near a loop's end fills the notch between its pad and the strap
+proc land_on_loop {loop y} {
+    lassign $loop x lower_y upper_y
+    land $x $y
+    if {$upper_y - $y < 0.6} {
+        devices::rect m1 [list [- $x 0.16] $y [+ $x 0.16] $upper_y]
+    } elseif {$y - $lower_y < 0.6} {
+        devices::rect m1 [list [- $x 0.16] $lower_y [+ $x 0.16] $y]
+    }
+}
+
+proc strip {y xs} {
+    devices::wire m2 0.3 [list [lindex $xs 0] $y [lindex $xs end] $y]
+}
+
+# ENABLE COLUMN HELPERS
+
+proc gate_link_x {index} {
+    return [lindex $::gate_links $index 0]
+}
+
+# A gate link reaches from its pads to the track of its net
+proc gate_link {index y} {
+    set ends [lrange [lindex $::gate_links $index] 1 end]
+    set x [gate_link_x $index]
+    link $x [min {*}$ends $y] [max {*}$ends $y]
+    devices::via via2 $x $y
+}
+
+# Drain links join the drain columns in line and reach the output's track
+proc drain_link {index y} {
+    set pfet [lindex $::pfets $index]
+    set nfet [lindex $::nfets $index]
+    set x [column_x $pfet 0]
+    set upper [+ [column_bottom $pfet 0] 0.3]
+    set lower [centre_y [column $nfet 0]]
+    column_via $pfet 0 $upper
+    column_via $nfet 0 $lower
+    link $x [min $lower $y] [max $upper $y]
+    devices::via via2 $x $y
+    return $x
+}
+
+proc strip_columns {y pairs {ends {}}} {
+    set xs {}
+    foreach {device indices} $pairs {
+        foreach index $indices {
+            column_via $device $index $y
+            lappend xs [column_x $device $index]
+        }
+    }
+    foreach x $ends {
+        devices::via via $x $y
+        lappend xs $x
+    }
+    strip $y $xs
+}
+
+# DRAWING
+# Magic carries on after a failed script and exits 0. The drawing runs
+# inside catch so that a failure ends Magic with status 1 for make.
+
+if {[catch {
+    source layout/devices.tcl
+    source build/layout/flip_switch_sizes.tcl
+    devices::start flip_switch
+
+    set length $flip_switch(length_um)
+    set link_width 0.32     ;# metal2 links, as wide as a via1 pad
+    set track_width 0.3     ;# metal3 tracks
+    set track_pitch 0.8     ;# room for a via2 pad beside a track
+
+    # CAPACITOR SHAPES
+
+    set delay_options [list -w $flip_switch(delay_cap_side_um) -l $flip_switch(delay_cap_side_um)]
+    set couple_options [list -w $flip_switch(couple_cap_side_um) -l $flip_switch(couple_cap_side_um)]
+    set boost_options [list -w $flip_switch(boost_cap_side_um) -l $flip_switch(boost_cap_side_um)]
+    set delay_shape [devices::mimcap_shape {*}$delay_options]
+    set couple_shape [devices::mimcap_shape {*}$couple_options]
+    set boost_shape [devices::mimcap_shape {*}$boost_options]
+
+    # TRACKS
+    # Metal3 tracks run left to right below the boost capacitor. The bottom one
+    # takes the boost bottom plate out of the enable nfets, the others carry the
+    # enable copies, GATE and PASS_GATE. Nets that never overlap share a height.
+
+    set bottom_track 0.75
+    lassign [lmap level {1 2 3 4 5 6} {expr {$bottom_track + $level * $track_pitch}}] \
+        pass_y en_y en_bar_y en_slow_y en_bar_short_y en_bar_late_y
+    set en_copy_y $pass_y
+    set gate_y $en_y
+
+    # ENABLE COLUMNS
+    # Each column is a pfet above an nfet with the drain columns in line, a
+    # metal2 drain link on them and a metal2 gate link to their right. Columns 5
+    # and 6 are the pass pfet's gate control, with XON and XFOLLOW below, and
+    # column 7 holds XCLEAR alone.
+
+    set pitch 1.5
+    set band_x [+ [dict get $delay_shape width] 1.55]
+    set nfet_bottom 1.2
+    set columns {
+        {XBAR_P inverter_p XBAR_N inverter_n}
+        {XCOPY_P delay_p XCOPY_N delay_n}
+        {XSHORT_P inverter_p XSHORT_N inverter_n}
+        {XSLOW_P delay_p XSLOW_N delay_n}
+        {XLATE_P late_p XLATE_N late_n}
+        {XOFF_ENABLE pass_off XON pass_on}
+        {XOFF_LATE pass_off XFOLLOW pass_track}
+        {{} {} XCLEAR bottom_clear}
+    }
+
+    set pfet_shape [devices::mos_shape pfet -w $flip_switch(pass_off_width_um) -l $length -topc 0]
+    set nfet_shape [devices::mos_shape nfet -w $flip_switch(pass_on_width_um) -l $length -botc 0]
+    set drain_offset [- [centre_x [lindex [dict get $pfet_shape columns] 0]] \
+        [centre_x [lindex [dict get $nfet_shape columns] 0]]]
+
+    set nfets {}
+    foreach entry $columns {
+        lassign $entry pfet_name pfet_key nfet_name nfet_key
+        set x [expr {$band_x + [llength $nfets] * $pitch}]
+        lappend nfets [devices::nfet $nfet_name [+ $x $drain_offset] $nfet_bottom \
+            -w $flip_switch(${nfet_key}_width_um) -l $length -botc 0]
+    }
+    set inverter_ring [devices::ptap_ring VSS \
+        [expand [union_box $nfets] 0.35 0.79 0.75 0.35] 0.0]
+
+    set pfet_bottom [+ [lindex [dict get $inverter_ring outer] 3] 0.3 \
+        $devices::well_surround $devices::tap_width 0.35]
+    set pfets {}
+    foreach entry $columns {
+        lassign $entry pfet_name pfet_key
+        if {$pfet_name eq ""} {
+            continue
+        }
+        set x [expr {$band_x + [llength $pfets] * $pitch}]
+        lappend pfets [devices::pfet $pfet_name $x $pfet_bottom \
+            -w $flip_switch(${pfet_key}_width_um) -l $length -topc 0]
+    }
+    set supply_ring [devices::ntap_ring VDD \
+        [expand [union_box $pfets] 0.35 0.35 0.75 0.35] 0.0]
+
+    # Sources to the rings
+    foreach index {0 1 2 3 4} {
+        set pfet [lindex $pfets $index]
+        set nfet [lindex $nfets $index]
+        riser [column_x $pfet 1] [- [column_top $pfet 1] 0.1] [ring_y $supply_ring top]
+        riser [column_x $nfet 1] [+ [column_bottom $nfet 1] 0.1] [ring_y $inverter_ring bottom]
+    }
+    set off_enable [lindex $pfets 5]
+    set off_late [lindex $pfets 6]
+    set pass_on [lindex $nfets 5]
+    set follow [lindex $nfets 6]
+    set clear [lindex $nfets 7]
+    riser [column_x $off_enable 0] [- [column_top $off_enable 0] 0.1] [ring_y $supply_ring top]
+    riser [column_x $clear 1] [+ [column_bottom $clear 1] 0.1] [ring_y $inverter_ring bottom]
+
+    # Gate pads are drawn out sideways to a via clear of the columns
+    set gate_links {}
+    foreach index {0 1 2 3 4 5 6 7} {
+        set x [expr {$band_x + $index * $pitch + 1.18}]
+        set ends {}
+        foreach device [list [lindex $pfets $index] [lindex $nfets $index]] {
+            if {$device eq ""} {
+                continue
+            }
+            set pad [gate_pad $device]
+            strap [centre_y $pad] [centre_x $pad] $x
+            devices::via via $x [centre_y $pad]
+            lappend ends [centre_y $pad]
+        }
+        lappend gate_links [list $x {*}$ends]
+    }
+
+    set en_bar_x [drain_link 0 $en_bar_y]
+    set en_copy_x [drain_link 1 $en_copy_y]
+    set en_bar_short_x [drain_link 2 $en_bar_short_y]
+    drain_link 3 $en_slow_y
+    set en_bar_late_x [drain_link 4 $en_bar_late_y]
+
+    gate_link 0 $en_y
+    gate_link 1 $en_bar_y
+    gate_link 2 $en_copy_y
+    gate_link 3 $en_bar_y
+    gate_link 4 $en_slow_y
+    gate_link 5 $en_y
+    gate_link 7 $en_bar_y
+
+    # Column 6 has EN_SLOW on the pfet and GATE on the nfet, so its link is cut
+    # in two
+    lassign [lindex $gate_links 6] late_gate_x late_pad_y follow_pad_y
+    if {$follow_pad_y + 0.3 > $en_slow_y - 0.185} {
+        error "XFOLLOW's gate pad reaches the EN_SLOW link; column 6 needs its links apart"
+    }
+    link $late_gate_x $en_slow_y $late_pad_y
+    devices::via via2 $late_gate_x $en_slow_y
+    link $late_gate_x $gate_y $follow_pad_y
+    devices::via via2 $late_gate_x $gate_y
+
+    # PASS_MID joins XOFF_ENABLE's right column to XOFF_LATE's right column on
+    # metal2. The left columns of XOFF_LATE and XFOLLOW are PASS_GATE.
+    set middle_y [- [column_top $off_late 1] 0.3]
+    column_via $off_enable 1 $middle_y
+    column_via $off_late 1 $middle_y
+    devices::wire m2 0.3 [list [column_x $off_enable 1] $middle_y \
+        [column_x $off_late 1] $middle_y]
+
+    set pass_x [column_x $off_late 0]
+    set pass_via_y [+ [column_bottom $off_late 0] 0.3]
+    column_via $off_late 0 $pass_via_y
+    link $pass_x $pass_y $pass_via_y
+    column_land $follow 0 $pass_y
+    column_land $pass_on 0 $pass_y
+
+    # Boost bottom columns reach down to the bottom track
+    foreach {device index} [list $pass_on 1 $follow 1 $clear 0] {
+        set x [column_x $device $index]
+        riser $x [+ [column_bottom $device $index] 0.1] $bottom_track
+        land $x $bottom_track
+    }
+
+    # DELAY CAPACITOR
+    # The top plate leaves on metal4 over the bottom plate's strip and drops to
+    # the EN_SLOW track. The bottom plate joins the nfet ring on metal3.
+
+    set delay [devices::mimcap XDELAY 0.0 1.0 {*}$delay_options]
+    lassign [dict get $delay top] top_x0 top_y0 top_x1 top_y1
+    lassign [dict get $delay plate_side] side_x0 side_y0 side_x1 side_y1
+    set drop_x [+ $side_x1 0.75]
+    set over_y [+ [lindex [dict get $delay bottom] 3] 0.65]
+    devices::wire m4 0.6 [list [/ [+ $top_x0 $top_x1] 2.0] [- $top_y1 0.3] \
+        [/ [+ $top_x0 $top_x1] 2.0] $over_y $drop_x $over_y]
+    devices::stack m3 m4 $drop_x $over_y
+    devices::wire m3 $track_width [list $drop_x $over_y $drop_x $en_slow_y]
+
+    set delay_ground_y [+ $side_y0 0.4]
+    set delay_ground_x [ring_x $inverter_ring left]
+    devices::wire m3 0.5 [list [/ [+ $side_x0 $side_x1] 2.0] $delay_ground_y \
+        $delay_ground_x $delay_ground_y]
+    devices::stack m1 m3 $delay_ground_x $delay_ground_y
+
+    # BOOST TOP WELL
+    # Even columns of XCHARGE and XPASS are BOOST_TOP, odd ones VDD and GATE.
+    # The well keeps 1.27 um from the VDD well (nwell.2a).
+
+    set well_x [+ [max [+ [lindex [dict get $inverter_ring outer] 2] 0.3] \
+        [+ [lindex [dict get $supply_ring well] 2] 1.27]] \
+        $devices::well_surround $devices::tap_width 0.7]
+    set charge [devices::pfet XCHARGE $well_x $nfet_bottom \
+        -w $flip_switch(top_charge_width_um) -l $length -nf $flip_switch(top_charge_fingers)]
+    set pass [devices::pfet XPASS [+ [lindex [dict get $charge bbox] 2] 1.0] $nfet_bottom \
+        -w $flip_switch(top_pass_width_um) -l $length -nf $flip_switch(top_pass_fingers)]
+    set top_ring [devices::ntap_ring BOOST_TOP \
+        [expand [union_box [list $charge $pass]] 0.7 0.35 0.7 0.35] 0.0]
+
+    set charge_loop [gate_loop $charge left 0.35]
+    set pass_loop [gate_loop $pass right 0.35]
+    set pass_loop_x [lindex $pass_loop 0]
+    land_on_loop $charge_loop $gate_y
+    foreach index [odd_columns $pass] {
+        column_land $pass $index $gate_y
+    }
+
+    # The BOOST_TOP strip runs 0.65 um below the VDD wire that crosses the well
+    set supply_y [+ [lindex [dict get $supply_ring outer] 1] 0.2]
+    set supply_at [min [max $supply_y [+ [column_bottom $charge 1] 0.25]] \
+        [- [column_top $charge 1] 0.25]]
+    set boost_top_y [- $supply_at 0.65]
+    if {$boost_top_y < $gate_y + 0.65} {
+        error "the boost top well has no room for its BOOST_TOP strip"
+    }
+    foreach device [list $charge $pass] {
+        foreach index [even_columns $device] {
+            column_via $device $index $boost_top_y
+        }
+    }
+    devices::wire m2 0.3 [list [ring_x $top_ring left] $boost_top_y \
+        [ring_x $top_ring right] $boost_top_y]
+    devices::via via [ring_x $top_ring left] $boost_top_y
+    devices::via via [ring_x $top_ring right] $boost_top_y
+
+    # ISLAND
+    # The gate pull-down stack and XHOLD share one ring. Metal2 strips join
+    # columns across each device and its neighbour: STACK_UPPER on the even
+    # columns of XCASCODE and XRELEASE, STACK_LOWER on the odd ones of XRELEASE
+    # and XENGAGE, VSS on the even ones of XENGAGE and XHOLD. XCASCODE's odd
+    # columns are GATE and XHOLD's are BOOST_BOTTOM.
+
+    set island_x [+ [lindex [dict get $top_ring well] 2] 0.3 $devices::tap_width 0.7]
+    set x $island_x
+    foreach {name width_key fingers_key} {
+        CASCODE stack_width_um stack_fingers
+        RELEASE stack_width_um stack_fingers
+        ENGAGE stack_width_um stack_fingers
+        HOLD bottom_hold_width_um bottom_hold_fingers
+    } {
+        set device [devices::nfet X$name $x $nfet_bottom -w $flip_switch($width_key) \
+            -l $length -nf $flip_switch($fingers_key)]
+        set [string tolower $name] $device
+        set x [+ [lindex [dict get $device bbox] 2] 1.0]
+    }
+    set island_ring [devices::ptap_ring VSS [expand [union_box [list \
+        $cascode $release $engage $hold]] 0.7 0.79 0.35 0.35] 0.0]
+
+    set cascode_loop [gate_loop $cascode left 0.35]
+    set release_loop [gate_loop $release left 0.35]
+    set engage_loop [gate_loop $engage left 0.35]
+    set hold_loop [gate_loop $hold left 0.35]
+    land_on_loop $release_loop $en_bar_short_y
+    land_on_loop $engage_loop $en_bar_late_y
+    land_on_loop $hold_loop $en_bar_late_y
+
+    set upper_y [+ $en_bar_y 0.5]
+    set lower_y [+ $upper_y 0.6]
+    strip_columns $upper_y [list $cascode [even_columns $cascode] $release [even_columns $release]]
+    strip_columns $lower_y [list $release [odd_columns $release] $engage [odd_columns $engage]]
+    strip_columns $upper_y [list $engage [even_columns $engage] $hold [even_columns $hold]] \
+        [list [ring_x $island_ring right]]
+    if {[llength [odd_columns $cascode]] > 1} {
+        strip_columns $lower_y [list $cascode [odd_columns $cascode]]
+    }
+    set cascode_gate [lindex [odd_columns $cascode] 0]
+    column_land $cascode $cascode_gate $gate_y
+
+    # XHOLD's boost bottom columns reach down to the bottom track and up to the
+    # upper one, which sits clear of the boost top ring
+    set upper_track_y [max [+ $en_bar_late_y $track_pitch] \
+        [+ [lindex [dict get $top_ring outer] 3] 0.9]]
+    set hold_bottom_columns [odd_columns $hold]
+    foreach index $hold_bottom_columns {
+        set y [+ [column_bottom $hold $index] 0.25]
+        column_via $hold $index $y
+        link [column_x $hold $index] $bottom_track $y
+        devices::via via2 [column_x $hold $index] $bottom_track
+        column_reach $hold $index $upper_track_y
+        devices::via via2 [column_x $hold $index] $upper_track_y
+    }
+    set hold_right_x [column_x $hold [lindex $hold_bottom_columns end]]
+
+    # VDD to XCHARGE and to the cascode gate, on metal2 across the boost top well
+    set cascode_loop_x [lindex $cascode_loop 0]
+    devices::via via [ring_x $supply_ring right] $supply_y
+    foreach index [odd_columns $charge] {
+        column_reach $charge $index $supply_y
+    }
+    devices::via via $cascode_loop_x $supply_y
+    devices::wire m2 0.3 [list [ring_x $supply_ring right] $supply_y $cascode_loop_x $supply_y]
+
+    # Ground between the two rings
+    set ground_y [ring_y $inverter_ring bottom]
+    devices::via via [ring_x $inverter_ring right] $ground_y
+    devices::via via [ring_x $island_ring left] $ground_y
+    devices::wire m2 0.3 [list [ring_x $inverter_ring right] $ground_y \
+        [ring_x $island_ring left] $ground_y]
+
+    # COUPLING CAPACITOR
+    # It sits above the island, its capm clear of the boost capacitor's bottom
+    # plate by the library's plate_clearance (capm.11).
+
+    set couple_x [- [+ [dict get $boost_shape width] $devices::plate_clearance] \
+        [lindex [dict get $couple_shape capacitor] 0]]
+    set couple_y [+ [lindex [dict get $island_ring outer] 3] 0.45]
+    set couple [devices::mimcap XCOUPLE $couple_x $couple_y {*}$couple_options]
+
+    # MAIN SWITCH
+    # Drains are OUT and sources CAP. The switch sits above the coupling
+    # capacitor with its CAP bus as far clear of it, and its OUT bus on the
+    # island's right edge.
+
+    set switch_options [list -w $flip_switch(switch_width_um) -l $length \
+        -nf $flip_switch(switch_fingers)]
+    set switch_shape [devices::mos_shape nfet {*}$switch_options]
+    set bus_width 2.0
+    set bus_gap 0.4
+    set out_bus_x1 [lindex [dict get $island_ring outer] 2]
+    set out_bus_x0 [- $out_bus_x1 $bus_width]
+    set switch_x [- $out_bus_x0 $bus_gap $devices::tap_width 0.35 [dict get $switch_shape width]]
+    set switch_y [+ [lindex [dict get $couple capacitor] 3] $devices::plate_clearance \
+        $devices::tap_width 0.7]
+    set switch [devices::nfet XSWITCH $switch_x $switch_y {*}$switch_options]
+    lassign [dict get $switch bbox] sx0 sy0 sx1 sy1
+    set switch_loop [gate_loop $switch left 0.4]
+    lassign $switch_loop switch_loop_x switch_lower_y
+
+    # XTRACK sits inside the switch's ring, left of the gate loop, with its
+    # source on the lowest CAP strip and its gate on the loop
+    set track_options [list -w $flip_switch(track_width_um) -l $length -botc 0]
+    set track_shape [devices::mos_shape nfet {*}$track_options]
+    set tracker_x [- $switch_loop_x 0.115 0.2 [dict get $track_shape width]]
+    set tracker [devices::nfet XTRACK $tracker_x [- $sy0 0.2] {*}$track_options]
+    set pad [gate_pad $tracker]
+    strap [centre_y $pad] [centre_x $pad] $switch_loop_x
+
+    set switch_ring [devices::ptap_ring VSS [list [- $tracker_x 0.35] [- $sy0 0.7] \
+        [+ $sx1 0.35] [+ $sy1 0.35]] 0.0]
+
+    # Comb strips on metal2 and metal3, OUT to the right and CAP to the left
+    set column_low [column_bottom $switch 0]
+    set column_high [column_top $switch 0]
+    set strip_count [* 2 [/ [llength [dict get $switch columns]] 2]]
+    set strip_gap 0.3
+    set strip_pitch [expr {($column_high - $column_low - 0.1 + $strip_gap) / $strip_count}]
+    set strip_height [- $strip_pitch $strip_gap]
+    set cap_bus_x1 [- [lindex [dict get $switch_ring outer] 0] $bus_gap]
+    set cap_bus_x0 [- $cap_bus_x1 $bus_width]
+
+    set cap_strips {}
+    for {set index 0} {$index < $strip_count} {incr index} {
+        set y0 [+ $column_low 0.05 [* $index $strip_pitch]]
+        set y1 [+ $y0 $strip_height]
+        if {$index % 2 == 0} {
+            set net_columns [dict get $switch drain]
+            set x0 [- [lindex $net_columns 0 0] 0.1]
+            set x1 $out_bus_x0
+            set comb [list $x0 $y0 [+ $x1 0.5] $y1]
+        } else {
+            set net_columns [dict get $switch source]
+            set x0 $cap_bus_x1
+            set x1 [+ [lindex $net_columns end 2] 0.1]
+            set comb [list [- $x0 0.5] $y0 $x1 $y1]
+            lappend cap_strips [list $y0 $y1]
+        }
+        devices::rect m2 $comb
+        devices::rect m3 $comb
+
+        # The strip's via2 field stops short of the bus's own, because Magic
+        # cuts overlapping via2 areas into irregular cuts.
+        devices::rect via2 [list [+ $x0 0.1] [+ $y0 0.1] [- $x1 0.1] [- $y1 0.1]]
+        foreach shape $net_columns {
+            devices::via via [centre_x $shape] [/ [+ $y0 $y1] 2.0] 0.26 [- $strip_height 0.06]
+        }
+    }
+
+    lassign [lindex $cap_strips 0] strip_y0
+    column_reach $tracker 1 [+ $strip_y0 0.16]
+    set tracker_drain_y [+ [column_bottom $tracker 0] 0.25]
+    column_via $tracker 0 $tracker_drain_y
+
+    # Buses on metal2 and metal3, joined by one via2 field
+    set bus_y0 [lindex [dict get $switch_ring outer] 1]
+    set bus_y1 [+ [lindex [dict get $switch_ring outer] 3] 0.5]
+    set cap_bus [list $cap_bus_x0 $bus_y0 $cap_bus_x1 $bus_y1]
+    set out_bus [list $out_bus_x0 $bus_y0 $out_bus_x1 $bus_y1]
+    foreach bus [list $cap_bus $out_bus] {
+        devices::rect m2 $bus
+        devices::rect m3 $bus
+        devices::rect via2 [devices::grow $bus -0.1]
+    }
+
+    # BOOST CAPACITOR
+    # It takes the top left corner, as far clear of the upper track
+
+    set boost_capm_y0 [lindex [dict get $boost_shape capacitor] 1]
+    set boost_y [max [- [+ $upper_track_y [/ $track_width 2.0] $devices::plate_clearance] \
+        $boost_capm_y0] [- $bus_y1 [dict get $boost_shape height]]]
+    set boost [devices::mimcap XBOOST 0.0 $boost_y {*}$boost_options]
+
+    # BOOST_TOP
+    # Metal4 leaves the top plate downwards, passes under the bottom plate's
+    # strip and lands on the boost top ring.
+    lassign [dict get $boost top] top_x0 top_y0 top_x1 top_y1
+    lassign [dict get $boost bottom] strip_x0 strip_y0 strip_x1
+    lassign [dict get $top_ring top] ring_x0 ring_y0 ring_x1
+    set under_y [- $strip_y0 0.3 0.5]
+    set down_x [- $top_x1 0.5]
+    set landing_x [min [max [+ $strip_x1 0.5] [+ $ring_x0 0.8]] [- $ring_x1 0.8]]
+    set boost_top_path [devices::wire m4 1.0 [list $down_x [+ $top_y0 0.5] $down_x $under_y \
+        $landing_x $under_y $landing_x [ring_y $top_ring top]]]
+    devices::stack m1 m4 $landing_x [ring_y $top_ring top]
+    foreach piece $boost_top_path {
+        foreach plate [list [dict get $couple top] [dict get $couple bottom]] {
+            if {[devices::touch [devices::grow $piece 0.3] $plate]} {
+                error "BOOST_TOP meets XCOUPLE on metal4; the boost capacitor is too narrow for this plan"
+            }
+        }
+    }
+
+    # BOOST_BOTTOM
+    # Both plates come down on metal3 from their free sides to the upper track.
+    # XTRACK's drain reaches the coupling capacitor's plate on metal2.
+    lassign [dict get $boost plate_side] side_x0 side_y0 side_x1
+    set boost_side_x [/ [+ $side_x0 $side_x1] 2.0]
+    devices::wire m3 0.3 [list $boost_side_x [+ $side_y0 0.3] $boost_side_x $upper_track_y]
+    lassign [dict get $couple plate_side] side_x0 side_y0 side_x1
+    set couple_side_x [/ [+ $side_x0 $side_x1] 2.0]
+    devices::wire m3 0.3 [list $couple_side_x [+ $side_y0 0.3] $couple_side_x $upper_track_y]
+    track $upper_track_y $boost_side_x $hold_right_x
+
+    lassign [dict get $couple capacitor] capm_x0 capm_y0 capm_x1 capm_y1
+    set couple_via_x [+ $capm_x1 0.4]
+    set couple_via_y [/ [+ $capm_y0 $capm_y1] 2.0]
+    set tracker_drain_x [column_x $tracker 0]
+    if {$couple_via_x > $tracker_drain_x - 0.5} {
+        error "XCOUPLE has moved under XTRACK; its plate via needs another route"
+    }
+    devices::wire m2 0.3 [list $tracker_drain_x $tracker_drain_y \
+        $tracker_drain_x $couple_via_y $couple_via_x $couple_via_y]
+    devices::via via2 $couple_via_x $couple_via_y
+
+    # PASS_GATE
+    # Metal4 from the coupling capacitor's top plate, below that capacitor and
+    # its bottom plate's strip across to the pass pfet's gate loop, and down.
+    lassign [dict get $couple top] top_x0 top_y0 top_x1 top_y1
+    set plate_x [min [max $pass_loop_x [+ $top_x0 0.3]] [- $top_x1 0.3]]
+    if {$landing_x + 1.1 > [min $plate_x $pass_loop_x]} {
+        error "BOOST_TOP and PASS_GATE meet on metal4; the boost capacitor is too narrow for this plan"
+    }
+    set below_y [- [lindex [dict get $couple bbox] 1] 0.65]
+    devices::wire m4 0.6 [list $plate_x [+ $top_y0 0.3] $plate_x $below_y \
+        $pass_loop_x $below_y $pass_loop_x $pass_y]
+    devices::stack m1 m4 $pass_loop_x $pass_y
+
+    # GATE
+    # Metal2 from the switch's loop down to the cascode's first gate column
+    set cascode_gate_x [column_x $cascode $cascode_gate]
+    set cascode_gate_y [- [column_top $cascode $cascode_gate] 0.25]
+    set jog_y [+ [column_top $cascode $cascode_gate] 0.45]
+    devices::via via $switch_loop_x $switch_lower_y
+    devices::wire m2 0.3 [list $switch_loop_x $switch_lower_y $switch_loop_x $jog_y \
+        $cascode_gate_x $jog_y $cascode_gate_x $cascode_gate_y]
+    column_via $cascode $cascode_gate $cascode_gate_y
+
+    # VSS
+    # The switch ring joins the island ring on metal2 at its right side
+    set ground_x [ring_x $switch_ring right]
+    devices::via via $ground_x [ring_y $switch_ring bottom]
+    devices::via via $ground_x [ring_y $island_ring top]
+    devices::wire m2 0.3 [list $ground_x [ring_y $switch_ring bottom] \
+        $ground_x [ring_y $island_ring top]]
+
+    # TRACKS
+
+    track $bottom_track [column_x $pass_on 1] $hold_right_x
+    track $pass_y $en_copy_x [gate_link_x 2]
+    track $pass_y [column_x $pass_on 0] $pass_loop_x
+    track $en_y [- $band_x 0.6] [gate_link_x 5]
+    track $gate_y $late_gate_x $cascode_gate_x
+    track $en_bar_y $en_bar_x [gate_link_x 7]
+    track $en_slow_y $drop_x $late_gate_x
+    track $en_bar_short_y $en_bar_short_x [lindex $release_loop 0]
+    track $en_bar_late_y $en_bar_late_x [lindex $hold_loop 0]
+
+    # PORTS
+
+    devices::port CAP m3 $cap_bus inout signal
+    devices::port OUT m3 $out_bus inout signal
+    devices::port EN m3 [list [- $band_x 0.6] [- $en_y 0.15] [+ $band_x 0.4] [+ $en_y 0.15]] \
+        input signal
+    devices::port VDD m1 [dict get $supply_ring top] inout power
+    devices::port VSS m1 [dict get $island_ring bottom] inout ground
+
+    # VIEWS
+
+    puts "drc errors: [devices::drc_errors]"
+    select top cell
+    puts "cell box: [devices::get_box]"
+    devices::write_gds build/gds/flip_switch.gds
+    devices::write_lef build/lef/flip_switch.lef
+
+} problem]} {
+    puts stderr "flip_switch: $problem"
+    exit 1
+}
+quit -noprompt
