@@ -13,6 +13,13 @@ XCOPY_N EN_COPY EN_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=${delay_n_width_um} l=$
 XSHORT_P EN_BAR_SHORT EN_COPY VDD VDD sky130_fd_pr__pfet_01v8 w=${inverter_p_width_um} l=${length_um}
 XSHORT_N EN_BAR_SHORT EN_COPY VSS VSS sky130_fd_pr__nfet_01v8 w=${inverter_n_width_um} l=${length_um}
 
+* HOLD PULSE
+* HOLD is high from EN rising until EN_SLOW follows it, and stays low at turn-off.
+XHOLD_PA HOLD_MID EN_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=${hold_p_width_um} l=${length_um}
+XHOLD_PB HOLD EN_SLOW HOLD_MID VDD sky130_fd_pr__pfet_01v8 w=${hold_p_width_um} l=${length_um}
+XHOLD_NA HOLD EN_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=${hold_n_width_um} l=${length_um}
+XHOLD_NB HOLD EN_SLOW VSS VSS sky130_fd_pr__nfet_01v8 w=${hold_n_width_um} l=${length_um}
+
 * MAIN SWITCH
 XSWITCH OUT GATE CAP VSS sky130_fd_pr__nfet_01v8 w=${switch_width_um} l=${length_um} nf=${switch_fingers}
 
@@ -20,7 +27,7 @@ XSWITCH OUT GATE CAP VSS sky130_fd_pr__nfet_01v8 w=${switch_width_um} l=${length
 XBOOST BOOST_TOP BOOST_BOTTOM sky130_fd_pr__cap_mim_m3_1 w=${boost_cap_side_um} l=${boost_cap_side_um}
 XTRACK BOOST_BOTTOM GATE CAP VSS sky130_fd_pr__nfet_01v8 w=${track_width_um} l=${length_um}
 XCLEAR BOOST_BOTTOM EN_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=${bottom_clear_width_um} l=${length_um}
-XHOLD BOOST_BOTTOM EN_BAR_LATE VSS VSS sky130_fd_pr__nfet_01v8 w=${bottom_hold_width_um} l=${length_um} nf=${bottom_hold_fingers}
+XHOLD BOOST_BOTTOM HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=${bottom_hold_width_um} l=${length_um} nf=${bottom_hold_fingers}
 
 * BOOST TOP, IN ITS OWN WELL
 XCHARGE BOOST_TOP GATE VDD BOOST_TOP sky130_fd_pr__pfet_01v8 w=${top_charge_width_um} l=${length_um} nf=${top_charge_fingers}
