@@ -1,4 +1,4 @@
-Flip switch on-resistance, turn-on time and bare-device check
+Flip switch on-resistance, turn-on and turn-off times and bare-device check
 .include $ROOT/build/netlist/flip_switch_bare.spice
 
 .param fraction=0.5 bare_gate=0
@@ -23,6 +23,7 @@ XBARE bare_out bare_gate bare_cap 0 flip_switch_bare
 set num_threads=1
 let ron_max = 0
 let turn_on_max = 0
+let turn_off_max = 0
 let gate_half = 0
 let ron_half = 0
 let use_charge_pc = 0
@@ -31,20 +32,27 @@ let use_charge_pc = 0
 foreach level 0.15 0.3 0.5 0.7 0.85
   alterparam fraction = $level
   reset
-  tran 5p 15n
+  tran 5p 17n
   let conductance = abs(i(vout))/0.01
   meas tran ron_final find conductance at=12n
   meas tran gate_final find v(xdut.gate) at=12n
   meas tran enable_half when v(en)=0.5*v(vdd) rise=1
   let ninety = 0.9*ron_final
+  let tenth = 0.1*ron_final
   meas tran conducting when conductance=ninety rise=1
+  meas tran enable_low when v(en)=0.5*v(vdd) fall=1
+  meas tran blocking when conductance=tenth fall=last
   let ron = 1/ron_final
   let turn_on = conducting - enable_half
+  let turn_off = blocking - enable_low
   if ron > ron_max
     let ron_max = ron
   end
   if turn_on > turn_on_max
     let turn_on_max = turn_on
+  end
+  if turn_off > turn_off_max
+    let turn_off_max = turn_off
   end
   if $level = 0.5
     let gate_half = gate_final
@@ -71,9 +79,11 @@ op
 let ron_bare = 0.01/abs(i(vbare_out))
 let check = 100*abs(ron_half - ron_bare)/ron_bare
 let turn_on_ns = turn_on_max*1e9
+let turn_off_ns = turn_off_max*1e9
 
 echo "ron_ohm = $&ron_max"
 echo "turn_on_ns = $&turn_on_ns"
+echo "turn_off_ns = $&turn_off_ns"
 echo "gate_half_v = $&gate_half"
 echo "ron_half_ohm = $&ron_half"
 echo "ron_bare_ohm = $&ron_bare"

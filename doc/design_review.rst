@@ -43,7 +43,7 @@ The design review of the channel plan has seven serious findings in its section 
    * - S4
      - The boosted gate reaches about 2.8 V, so a pfet on it in the VDD well forward-biases by about 1 V, a single pull-down sees 2.5 to 3.3 V, and a boost referenced to the capacitor side overstresses at the first charge step and at power-up.
      - serious
-     - Every bootstrap pfet sits in its own n-well tied to the boosted node, the gate pull-down is a stacked pair with its middle gate at VDD, and the boost is a regulated Vgs. A stress bench covers a steady period and a cold start.
+     - Every bootstrap pfet sits in its own n-well tied to the boosted node, and the gate pull-down is a stack whose top device has its gate at VDD. The boost is a fraction of VDD with the stress bounded by sequence instead of a regulated Vgs, as the section on changes to the plan explains. A stress bench covers a cold start and the charge and discharge steps.
      - The stress row of flip_switch and the wells of its layout (issue 2). The channel stress bench repeats the check on the whole channel and is not built yet.
    * - S5
      - ``set rndseed`` in .spiceinit does not fix the mismatch draws of ngspice-45, and ``reset`` draws again, so the two modes of one sample saw different devices.
@@ -122,9 +122,99 @@ Issue 6 holds three cases from a second reading of the plan, none of them simula
      - The row of nonoverlap_cell (issue 4) and the constraint of the SPUD optimiser. Not built yet. Both stand in signoff/pending.
    * - 3
      - The mid-rail nfet gates reach 2.8 to 3.0 V over a bulk at VSS, so a 1.98 V bound on \|Vgb\| in every state can't be met, though the inverted channel shields the oxide.
-     - handled
-     - The flip_switch stress measurement counts \|Vgb\| only in accumulation (an nfet gate below its bulk, a pfet gate above its well) and holds \|Vgs\| and \|Vgd\| to 1.98 V at all times, so the oxide limit is unchanged.
-     - flip_switch stress row
+     - fixed
+     - The flip_switch stress measurement counts \|Vgb\| only in accumulation (an nfet gate below its bulk, a pfet gate above its well) and holds \|Vgs\| and \|Vgd\| to 1.98 V at all times, so the oxide limit is unchanged. The stress bench shows the case: on the schematic the main nfet reaches a \|Vgb\| of 2.94 V at ff_low, −40 C, 1.98 V while it is on.
+     - The stress row of flip_switch and the tests of spud.stress, which count accumulation for an nfet and a pfet in both senses.
 
 Changes to the plan
 -------------------
+
+The flip switch departs from the plan in the ways below. The design notes of the flip switch give the reasons, and the next section records the review of these changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Change
+     - What the plan said and what we built
+     - Covered by
+   * - Boost by capacitor ratio
+     - The plan asks for a regulated Vgs. The boost is VDD scaled by the boost capacitor ratio, and the stress is bounded by the turn-on and turn-off sequence.
+     - The stress and on_resistance rows of flip_switch.
+   * - Three-device pull-down stack
+     - The plan asks for a stacked pair with its middle gate at VDD. The stack has a cascode at VDD and two enables, one released at once when EN rises and one engaged late when EN falls.
+     - The stress row of flip_switch.
+   * - Accumulation-only \|Vgb\|
+     - The plan's stress bench prints \|Vgb\| of every device. We count it in accumulation only (case 3 of issue 6).
+     - The stress row of flip_switch.
+   * - Held stress
+     - The stress row counts a voltage that a device holds for 0.5 ns, and the instantaneous peak stands as a stretch row.
+     - The stress and stress_peak rows of flip_switch.
+   * - Main switch width
+     - 100 µm in 20 fingers instead of the plan's 50 µm, because the boost at 1.62 V is lower than the plan's 1.6 to 1.7 V.
+     - The on_resistance row of flip_switch.
+
+Review of the flip switch change
+--------------------------------
+
+One reviewer who saw only the plan, the netlist template, the sizing file and the flip switch design notes reviewed the changes above. The reviewer ran short ngspice decks of its own on the schematic. Its ten findings and what we did with each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Finding
+     - Severity
+     - What we did
+     - Covered by
+   * - R1
+     - At every turn-off with CAP at 0.67 VDD or more, XHOLD pulled BOOST_BOTTOM down in about 50 ps while GATE lagged, so XTRACK and XFOLLOW saw 2.06 to 2.17 V for 30 to 50 ps, which the held figure hid.
+     - serious
+     - Fixed in the circuit. XHOLD now takes a pulse that lasts only from EN rising until EN_SLOW follows it, made by a NOR of EN_BAR and EN_SLOW, so it never pulls BOOST_BOTTOM at turn-off. XCLEAR alone brings the bottom plate down, and GATE follows it through XPASS.
+     - The stress row, and the stress_peak stretch row, whose largest figure now comes from the logic and the HOLD node.
+   * - R2
+     - A stop into idle at the end of a plateau leaves the charge of CS on CP, so one output sits above VDD for microseconds and every off flip switch on it holds 2.17 to 2.29 V.
+     - serious
+     - Not built yet. This is case 1 of issue 6 seen from the flip switch. The stop sequence of the channel (the short held at least 10 µs before idle) is the rule, and the channel stress bench must run it.
+     - The channel stress bench, on the pending list.
+   * - R3
+     - The switch takes 0.4 to 1.0 ns to turn off after EN falls, which the plan's non-overlap budget does not count.
+     - serious
+     - Not built yet. The non-overlap cell's floor must cover the 1 ns sequencer overlap, the turn-off lag of the flip switch and the hot derating together. The resistance bench does not yet print the turn-off lag.
+     - The rows of nonoverlap_cell (issue 4), on the pending list.
+   * - R4
+     - Each on and off cycle takes 0.4 to 0.8 pC from CAP and OUT, mostly a crowbar through XTRACK while XCLEAR pulls the bottom plate down, which costs about 0.01 to 0.025 of Vflip/VDD.
+     - serious
+     - Kept and measured. The resistance bench prints use_charge_pc. Cutting XTRACK at EN fall needs a boosted control of its own, and we did not try it in this issue. SPUD's supply-charge model must count this charge.
+     - use_charge_pc of the resistance bench. The channel's vflip_ratio and charge_ratio rows, and the SPUD models (issue 3), on the pending list.
+   * - R5
+     - If VDD collapses while a flip phase is high, GATE stays boosted with the stack unpowered and devices hold 2.5 to 2.6 V.
+     - serious
+     - A rule of the channel, written in the design notes. Every phase goes low before VDD falls.
+     - Not covered by a bench yet. The channel stress bench is the place for a power-down case, on the pending list.
+   * - R6
+     - A 1.98 V row at a 1.98 V supply has no margin, so pass or fail sits in the last printed digit.
+     - minor
+     - Kept. The limit is the specification's and does not change. The design notes say so, and the figure is printed to the millivolt, the resolution of the solver.
+     - The stress row.
+   * - R7
+     - XCASCODE holds CAP + boost − (VDD − Vt), 1.93 V at CAP = 0.85 VDD, and exceeds 1.98 V above about 0.88 VDD.
+     - minor
+     - A rule in the design notes. CAP stays at or below 0.85 VDD, which equal capacitors meet with margin. An unequal split from the optimiser must keep to it.
+     - The optimiser constraint, on the pending list.
+   * - R8
+     - If EN is already high when VDD ramps up, BOOST_BOTTOM floats and the switch stays off until EN goes low.
+     - minor
+     - A rule of the channel in the design notes. Every phase is low at power-up.
+     - Not covered by a bench yet.
+   * - R9
+     - The boost leaks away in microseconds at ff, 125 C, and BOOST_TOP dips 0.33 V below VDD at each turn-off, which forward-biases XCHARGE's source into its well.
+     - minor
+     - The design notes state the longest on time. The junction forward bias is printed by the stress bench as stress_junction_forward_v.
+     - stress_junction_forward_v, which no row limits for the cell. The channel stress bench reports forward bias as the plan asks, on the pending list.
+   * - R10
+     - Several statements of the plan and the notes no longer hold, such as the gate near 2.8 V, the 1.6 to 1.7 V Vgs and the 0.4 ns hold.
+     - minor
+     - The design notes give the simulated values and name the runs.
+     - The design notes of the flip switch.

@@ -44,6 +44,10 @@ def test_resistance_by_hand(bench):
     assert run.figures["ron_ohm"] == pytest.approx(18.5, rel=1e-3)
     assert run.figures["turn_on_ns"] == pytest.approx(turn_on_ns(1.14), abs=0.005)
 
+    # The gate falls through the same RC after EN falls, so falling to 10% of
+    # the conductance takes as long as rising to 90% did.
+    assert run.figures["turn_off_ns"] == pytest.approx(turn_on_ns(1.14), abs=0.005)
+
     # half VDD, 10 + 10 * 0.5 = 15 ohm, gate settled at VDD
     assert run.figures["ron_half_ohm"] == pytest.approx(15.0, rel=1e-3)
     assert run.figures["gate_half_v"] == pytest.approx(1.8, abs=1e-3)

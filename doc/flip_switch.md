@@ -13,7 +13,7 @@ flip_switch connects a mid-rail flipping capacitor (CAP) to an output (OUT) thro
 
 The cell has three voltage domains.
 
-- The logic runs between VSS and VDD. EN_BAR is EN inverted. EN_BAR_LATE is a copy of EN_BAR delayed by a weak inverter loaded with a small MiM capacitor (XDELAY), about 0.4 ns. EN_BAR_SHORT is a copy delayed by two plain inverters.
+- The logic runs between VSS and VDD. EN_BAR is EN inverted. EN_SLOW follows EN through a weak inverter loaded with a small MiM capacitor (XDELAY), and EN_BAR_LATE is EN_SLOW inverted, 0.4 to 0.8 ns behind EN_BAR. EN_BAR_SHORT is a copy delayed by two plain inverters. HOLD, a NOR of EN_BAR and EN_SLOW, is a pulse from EN rising until EN_SLOW follows it.
 - The boost domain floats between BOOST_BOTTOM and BOOST_TOP, the two plates of the boost capacitor XBOOST. When the switch is on, BOOST_BOTTOM follows CAP through XTRACK and BOOST_TOP sits a boost voltage above it.
 - GATE swings from VSS to BOOST_TOP.
 
@@ -23,13 +23,13 @@ XCHARGE and XPASS, the two pfets that touch BOOST_TOP, sit in their own n-well t
 
 ### Off
 
-With EN low, XCLEAR and XHOLD hold BOOST_BOTTOM at VSS and XCHARGE charges BOOST_TOP to VDD, so XBOOST stores VDD. The two series pfets XOFF_ENABLE and XOFF_LATE hold PASS_GATE at VDD, which keeps XPASS off. The stack XCASCODE, XRELEASE and XENGAGE holds GATE at VSS.
+With EN low, XCLEAR holds BOOST_BOTTOM at VSS and XCHARGE charges BOOST_TOP to VDD, so XBOOST stores VDD. The two series pfets XOFF_ENABLE and XOFF_LATE hold PASS_GATE at VDD, which keeps XPASS off. The stack XCASCODE, XRELEASE and XENGAGE holds GATE at VSS.
 
 ### Turn-on
 
-1. EN rises. XOFF_ENABLE opens and XON pulls PASS_GATE to BOOST_BOTTOM, which XHOLD still holds at VSS. EN_BAR_SHORT releases the stack.
+1. EN rises. XOFF_ENABLE opens and XON pulls PASS_GATE to BOOST_BOTTOM, which XHOLD, driven by the HOLD pulse, holds at VSS. EN_BAR_SHORT releases the stack.
 2. XPASS connects BOOST_TOP to GATE. XCHARGE keeps feeding BOOST_TOP from VDD while GATE is low, so most of the gate charge comes from VDD and not from XBOOST.
-3. EN_BAR_LATE falls and XHOLD lets go of BOOST_BOTTOM. With GATE near VDD, XTRACK pulls BOOST_BOTTOM up to CAP and the whole boost domain rises with it. GATE ends a boost voltage above CAP, and XFOLLOW keeps PASS_GATE on BOOST_BOTTOM so that XPASS never sees more than the boost voltage.
+3. EN_SLOW rises, HOLD falls and XHOLD lets go of BOOST_BOTTOM. With GATE near VDD, XTRACK pulls BOOST_BOTTOM up to CAP and the whole boost domain rises with it. GATE ends a boost voltage above CAP, and XFOLLOW keeps PASS_GATE on BOOST_BOTTOM so that XPASS never sees more than the boost voltage.
 
 Holding BOOST_BOTTOM at VSS while the gate charges is what keeps it from being dragged below VSS. Without the hold, BOOST_TOP droops as it feeds the gate, and the floating bottom plate follows it down by several hundred millivolts, which overstresses every device with its gate at VDD and its source on BOOST_BOTTOM.
 
@@ -39,11 +39,22 @@ GATE sits at CAP plus the boost voltage, which is VDD scaled by the ratio of XBO
 
 ### Turn-off
 
-1. EN falls. XCLEAR pulls BOOST_BOTTOM towards VSS and PASS_GATE follows it through XFOLLOW and XCOUPLE, so XPASS stays on and GATE comes down with BOOST_TOP. Every device of the boost domain keeps the boost voltage or less across it.
-2. About 0.4 ns later EN_BAR_LATE rises. XOFF_LATE lifts PASS_GATE to VDD, which turns XPASS off, and the stack pulls GATE to VSS. By then GATE is near the boost voltage and no higher, so XCASCODE sees less than VDD.
+1. EN falls. XCLEAR pulls BOOST_BOTTOM towards VSS and PASS_GATE follows it through XFOLLOW and XCOUPLE, so XPASS stays on and GATE comes down with BOOST_TOP. Every device of the boost domain keeps the boost voltage or less across it. HOLD stays low, because a strong pull on BOOST_BOTTOM here would leave GATE behind and put the boosted gate across XTRACK and XFOLLOW.
+2. EN_BAR_LATE rises 0.4 to 0.8 ns later. XOFF_LATE lifts PASS_GATE to VDD, which turns XPASS off, and the stack pulls GATE to VSS. By then GATE has come down with the boost domain, so XCASCODE holds less than VDD.
 3. XCHARGE recharges BOOST_TOP to VDD.
 
-While XCLEAR pulls BOOST_BOTTOM down, XTRACK is still on and a small current flows from CAP to VSS. The resistance bench reports the charge that one whole on and off cycle takes from CAP and OUT as use_charge_pc, at two thirds of VDD. It includes the charge that lifts the boost domain to CAP, which every switch bootstrapped from its input pays. The channel's drive bench will show what this costs in Vflip.
+The main switch is off only when the stack has pulled GATE down, 0.4 to 1.0 ns after EN falls. The non-overlap time of the channel must cover that lag as well as the sequencer overlap.
+
+While XCLEAR pulls BOOST_BOTTOM down, XTRACK is still on and a current flows from CAP to VSS. The resistance bench reports the charge that one whole on and off cycle takes from CAP and OUT as use_charge_pc, at two thirds of VDD. It includes the charge that lifts the boost domain to CAP, which every switch bootstrapped from its input pays. The channel's drive bench will show what this costs in Vflip.
+
+## Rules for the channel
+
+The cell is safe only where the channel keeps to the rules below. The channel's benches must check each of them, and they stand on the pending list until those benches exist.
+
+- Every phase input is low at power-up and goes low before VDD falls. A switch that is on when VDD collapses keeps its boosted gate with no stack to discharge it, and one whose EN is high during the ramp stays off until EN goes low.
+- The channel enters idle only through its stop sequence, with the short held before the outputs float. A stop straight into idle leaves an output above VDD, and each off flip switch on it then holds more than 1.98 V.
+- CAP stays at or below 0.85 VDD whenever the switch is on, so that XCASCODE holds less than 1.98 V.
+- The switch stays on for at most 1 µs. At ff and 125 C the boost leaks away through XCHARGE within microseconds, which is of no consequence in the 12 ns steps of the channel.
 
 ## Verification
 
