@@ -90,6 +90,13 @@ proc column_land {device index y} {
     devices::via via2 [column_x $device $index] $y
 }
 
+# Metal1 and metal2 over a whole column, joined by one via1 strip
+proc column_strap {device index} {
+    set shape [column $device $index]
+    lassign $shape x0 y0 x1 y1
+    devices::via via [centre_x $shape] [centre_y $shape] 0.26 [- $y1 $y0 0.06]
+}
+
 # Where a column stops short of a wire's height, a metal2 stub reaches it
 proc column_reach {device index y} {
     set low [+ [column_bottom $device $index] 0.25]
@@ -213,6 +220,7 @@ if {[catch {
     set length $flip_switch(length_um)
     set link_width 0.32     ;# metal2 links, as wide as a via1 pad
     set track_width 0.3     ;# metal3 tracks
+    set plate_track 0.6     ;# the upper track, BOOST_BOTTOM from the plates to XHOLD
     set track_pitch 0.8     ;# room for a via2 pad beside a track
 
     # CAPACITOR SHAPES
@@ -227,19 +235,21 @@ if {[catch {
     # TRACKS
     # Metal3 tracks run left to right below the boost capacitor. The bottom one
     # takes the boost bottom plate out of the enable nfets, the others carry the
-    # enable copies, GATE and PASS_GATE. Nets that never overlap share a height.
+    # enable copies, HOLD, GATE and PASS_GATE. Nets that never overlap share a
+    # height.
 
     set bottom_track 0.75
-    lassign [lmap level {1 2 3 4 5 6} {expr {$bottom_track + $level * $track_pitch}}] \
-        pass_y en_y en_bar_y en_slow_y en_bar_short_y en_bar_late_y
+    lassign [lmap level {1 2 3 4 5 6 7} {expr {$bottom_track + $level * $track_pitch}}] \
+        pass_y en_y en_bar_y en_slow_y en_bar_short_y en_bar_late_y hold_y
     set en_copy_y $pass_y
     set gate_y $en_y
 
     # ENABLE COLUMNS
     # Each column is a pfet above an nfet with the drain columns in line, a
     # metal2 drain link on them and a metal2 gate link to their right. Columns 5
-    # and 6 are the pass pfet's gate control, with XON and XFOLLOW below, and
-    # column 7 holds XCLEAR alone.
+    # and 6 are the hold NOR, one input each. Columns 7 and 8 are the pass
+    # pfet's gate control, with XON and XFOLLOW below, next to the boost top
+    # well so that GATE and PASS_GATE stay short. Column 9 holds XCLEAR alone.
 
     set pitch 1.5
     set band_x [+ [dict get $delay_shape width] 1.55]
@@ -250,6 +260,8 @@ if {[catch {
         {XSHORT_P inverter_p XSHORT_N inverter_n}
         {XSLOW_P delay_p XSLOW_N delay_n}
         {XLATE_P late_p XLATE_N late_n}
+        {XHOLD_PA hold_p XHOLD_NA hold_n}
+        {XHOLD_PB hold_p XHOLD_NB hold_n}
         {XOFF_ENABLE pass_off XON pass_on}
         {XOFF_LATE pass_off XFOLLOW pass_track}
         {{} {} XCLEAR bottom_clear}
@@ -292,17 +304,17 @@ if {[catch {
         riser [column_x $pfet 1] [- [column_top $pfet 1] 0.1] [ring_y $supply_ring top]
         riser [column_x $nfet 1] [+ [column_bottom $nfet 1] 0.1] [ring_y $inverter_ring bottom]
     }
-    set off_enable [lindex $pfets 5]
-    set off_late [lindex $pfets 6]
-    set pass_on [lindex $nfets 5]
-    set follow [lindex $nfets 6]
-    set clear [lindex $nfets 7]
+    lassign [lrange $pfets 5 8] hold_pa hold_pb off_enable off_late
+    lassign [lrange $nfets 5 9] hold_na hold_nb pass_on follow clear
     riser [column_x $off_enable 0] [- [column_top $off_enable 0] 0.1] [ring_y $supply_ring top]
-    riser [column_x $clear 1] [+ [column_bottom $clear 1] 0.1] [ring_y $inverter_ring bottom]
+    riser [column_x $hold_pa 0] [- [column_top $hold_pa 0] 0.1] [ring_y $supply_ring top]
+    foreach nfet [list $hold_na $hold_nb $clear] {
+        riser [column_x $nfet 1] [+ [column_bottom $nfet 1] 0.1] [ring_y $inverter_ring bottom]
+    }
 
     # Gate pads are drawn out sideways to a via clear of the columns
     set gate_links {}
-    foreach index {0 1 2 3 4 5 6 7} {
+    foreach index {0 1 2 3 4 5 6 7 8 9} {
         set x [expr {$band_x + $index * $pitch + 1.18}]
         set ends {}
         foreach device [list [lindex $pfets $index] [lindex $nfets $index]] {
@@ -322,20 +334,23 @@ if {[catch {
     set en_bar_short_x [drain_link 2 $en_bar_short_y]
     drain_link 3 $en_slow_y
     set en_bar_late_x [drain_link 4 $en_bar_late_y]
+    set hold_x [drain_link 6 $hold_y]
 
     gate_link 0 $en_y
     gate_link 1 $en_bar_y
     gate_link 2 $en_copy_y
     gate_link 3 $en_bar_y
     gate_link 4 $en_slow_y
-    gate_link 5 $en_y
-    gate_link 7 $en_bar_y
+    gate_link 5 $en_bar_y
+    gate_link 6 $en_slow_y
+    gate_link 7 $en_y
+    gate_link 9 $en_bar_y
 
-    # Column 6 has EN_SLOW on the pfet and GATE on the nfet, so its link is cut
+    # Column 8 has EN_SLOW on the pfet and GATE on the nfet, so its link is cut
     # in two
-    lassign [lindex $gate_links 6] late_gate_x late_pad_y follow_pad_y
+    lassign [lindex $gate_links 8] late_gate_x late_pad_y follow_pad_y
     if {$follow_pad_y + 0.3 > $en_slow_y - 0.185} {
-        error "XFOLLOW's gate pad reaches the EN_SLOW link; column 6 needs its links apart"
+        error "XFOLLOW's gate pad reaches the EN_SLOW link; column 8 needs its links apart"
     }
     link $late_gate_x $en_slow_y $late_pad_y
     devices::via via2 $late_gate_x $en_slow_y
@@ -356,6 +371,22 @@ if {[catch {
     link $pass_x $pass_y $pass_via_y
     column_land $follow 0 $pass_y
     column_land $pass_on 0 $pass_y
+
+    # HOLD_MID joins the right columns of the NOR's pfets in the same way. HOLD
+    # joins XHOLD_NA's left column to column 6's drain link low down, clear of
+    # column 5's gate link.
+    set hold_mid_y [- [column_top $hold_pb 1] 0.3]
+    column_via $hold_pa 1 $hold_mid_y
+    column_via $hold_pb 1 $hold_mid_y
+    devices::wire m2 0.3 [list [column_x $hold_pa 1] $hold_mid_y \
+        [column_x $hold_pb 1] $hold_mid_y]
+
+    set hold_low_y [+ [column_bottom $hold_na 0] 0.35]
+    column_via $hold_na 0 $hold_low_y
+    column_via $hold_nb 0 $hold_low_y
+    devices::wire m2 0.3 [list [column_x $hold_na 0] $hold_low_y \
+        [column_x $hold_nb 0] $hold_low_y]
+    link [column_x $hold_nb 0] $hold_low_y [centre_y [column $hold_nb 0]]
 
     # Boost bottom columns reach down to the bottom track
     foreach {device index} [list $pass_on 1 $follow 1 $clear 0] {
@@ -406,23 +437,27 @@ if {[catch {
         column_land $pass $index $gate_y
     }
 
-    # The BOOST_TOP strip runs 0.65 um below the VDD wire that crosses the well
-    set supply_y [+ [lindex [dict get $supply_ring outer] 1] 0.2]
-    set supply_at [min [max $supply_y [+ [column_bottom $charge 1] 0.25]] \
-        [- [column_top $charge 1] 0.25]]
-    set boost_top_y [- $supply_at 0.65]
-    if {$boost_top_y < $gate_y + 0.65} {
-        error "the boost top well has no room for its BOOST_TOP strip"
-    }
+    # BOOST_TOP crosses the well on metal2 and metal3 between the GATE and
+    # EN_BAR_SHORT tracks, where no other track runs, and joins the ring at
+    # both sides. The boost capacitor's top plate lands on it from metal4.
+    set boost_top_y0 [+ $gate_y 0.245 0.3]
+    set boost_top_y1 [- $en_bar_short_y [/ $track_width 2.0] 0.3]
+    set boost_top_y [/ [+ $boost_top_y0 $boost_top_y1] 2.0]
+    set boost_top_height [- $boost_top_y1 $boost_top_y0]
+    set boost_top_strip [list [ring_x $top_ring left] $boost_top_y0 \
+        [ring_x $top_ring right] $boost_top_y1]
+    devices::rect m2 $boost_top_strip
+    devices::rect m3 $boost_top_strip
+    devices::rect via2 [devices::grow $boost_top_strip -0.1]
     foreach device [list $charge $pass] {
         foreach index [even_columns $device] {
-            column_via $device $index $boost_top_y
+            devices::via via [column_x $device $index] $boost_top_y 0.26 [- $boost_top_height 0.06]
         }
     }
-    devices::wire m2 0.3 [list [ring_x $top_ring left] $boost_top_y \
-        [ring_x $top_ring right] $boost_top_y]
-    devices::via via [ring_x $top_ring left] $boost_top_y
-    devices::via via [ring_x $top_ring right] $boost_top_y
+    foreach side {left right} {
+        devices::via via [ring_x $top_ring $side] $boost_top_y 0.26 [- $boost_top_height 0.06]
+    }
+    set supply_y [+ [lindex [dict get $supply_ring outer] 1] 0.2]
 
     # ISLAND
     # The gate pull-down stack and XHOLD share one ring. Metal2 strips join
@@ -453,7 +488,7 @@ if {[catch {
     set hold_loop [gate_loop $hold left 0.35]
     land_on_loop $release_loop $en_bar_short_y
     land_on_loop $engage_loop $en_bar_late_y
-    land_on_loop $hold_loop $en_bar_late_y
+    land_on_loop $hold_loop $hold_y
 
     set upper_y [+ $en_bar_y 0.5]
     set lower_y [+ $upper_y 0.6]
@@ -469,7 +504,7 @@ if {[catch {
 
     # XHOLD's boost bottom columns reach down to the bottom track and up to the
     # upper one, which sits clear of the boost top ring
-    set upper_track_y [max [+ $en_bar_late_y $track_pitch] \
+    set upper_track_y [max [+ $hold_y $track_pitch] \
         [+ [lindex [dict get $top_ring outer] 3] 0.9]]
     set hold_bottom_columns [odd_columns $hold]
     foreach index $hold_bottom_columns {
@@ -482,8 +517,12 @@ if {[catch {
     }
     set hold_right_x [column_x $hold [lindex $hold_bottom_columns end]]
 
-    # VDD to XCHARGE and to the cascode gate, on metal2 across the boost top well
-    set cascode_loop_x [lindex $cascode_loop 0]
+    # VDD to XCHARGE and to the cascode gate, on metal2 over the boost top well.
+    # Where the wire runs above the cascode's gate loop, metal1 rises to it.
+    lassign $cascode_loop cascode_loop_x cascode_lower_y cascode_upper_y
+    if {$supply_y > $cascode_upper_y} {
+        riser $cascode_loop_x $cascode_upper_y $supply_y
+    }
     devices::via via [ring_x $supply_ring right] $supply_y
     foreach index [odd_columns $charge] {
         column_reach $charge $index $supply_y
@@ -508,89 +547,125 @@ if {[catch {
     set couple [devices::mimcap XCOUPLE $couple_x $couple_y {*}$couple_options]
 
     # MAIN SWITCH
-    # Drains are OUT and sources CAP. The switch sits above the coupling
-    # capacitor with its CAP bus as far clear of it, and its OUT bus on the
-    # island's right edge.
+    # Drains are OUT and sources CAP. Every column carries metal1 and metal2
+    # over its whole length, and strips of metal3 and metal4 cross the device,
+    # OUT from the bus on the right and CAP from the bus on the left. XTRACK
+    # sits left of the gate loop. The OUT bus ends on the island's right edge,
+    # unless the CAP bus needs the switch further right to clear the boost
+    # capacitor.
 
     set switch_options [list -w $flip_switch(switch_width_um) -l $length \
         -nf $flip_switch(switch_fingers)]
     set switch_shape [devices::mos_shape nfet {*}$switch_options]
-    set bus_width 2.0
-    set bus_gap 0.4
-    set out_bus_x1 [lindex [dict get $island_ring outer] 2]
-    set out_bus_x0 [- $out_bus_x1 $bus_width]
-    set switch_x [- $out_bus_x0 $bus_gap $devices::tap_width 0.35 [dict get $switch_shape width]]
-    set switch_y [+ [lindex [dict get $couple capacitor] 3] $devices::plate_clearance \
-        $devices::tap_width 0.7]
-    set switch [devices::nfet XSWITCH $switch_x $switch_y {*}$switch_options]
-    lassign [dict get $switch bbox] sx0 sy0 sx1 sy1
-    set switch_loop [gate_loop $switch left 0.4]
-    lassign $switch_loop switch_loop_x switch_lower_y
-
-    # XTRACK sits inside the switch's ring, left of the gate loop, with its
-    # source on the lowest CAP strip and its gate on the loop
     set track_options [list -w $flip_switch(track_width_um) -l $length -botc 0]
     set track_shape [devices::mos_shape nfet {*}$track_options]
-    set tracker_x [- $switch_loop_x 0.115 0.2 [dict get $track_shape width]]
-    set tracker [devices::nfet XTRACK $tracker_x [- $sy0 0.2] {*}$track_options]
-    set pad [gate_pad $tracker]
-    strap [centre_y $pad] [centre_x $pad] $switch_loop_x
 
-    set switch_ring [devices::ptap_ring VSS [list [- $tracker_x 0.35] [- $sy0 0.7] \
-        [+ $sx1 0.35] [+ $sy1 0.35]] 0.0]
+    set loop_offset 0.305       ;# device edge to the gate loop, clear of the column metal
+    set bus_width 2.0
+    set bus_gap 0.4
+    set strip_gap 0.3
+    set strip_count 4
+    set wide_space 0.4          ;# metal3 beside metal3 wider than 3 um (met3.3d)
 
-    # Comb strips on metal2 and metal3, OUT to the right and CAP to the left
+    set right_room [+ 0.35 $devices::tap_width $bus_gap $bus_width]
+    set left_room [+ $loop_offset 0.115 0.14 0.015 [dict get $track_shape width] \
+        0.35 $devices::tap_width $bus_gap $bus_width]
+    set boost_capm_x1 [lindex [dict get $boost_shape capacitor] 2]
+    set cap_bus_low [max [+ $boost_capm_x1 $devices::plate_clearance] \
+        [+ [dict get $boost_shape width] $wide_space]]
+    set switch_x [max [- [lindex [dict get $island_ring outer] 2] $right_room \
+        [dict get $switch_shape width]] [+ $cap_bus_low $left_room]]
+    set switch_y [+ [lindex [dict get $couple capacitor] 3] $devices::plate_clearance \
+        $devices::tap_width 0.34]
+    set switch [devices::nfet XSWITCH $switch_x $switch_y {*}$switch_options]
+    lassign [dict get $switch bbox] sx0 sy0 sx1 sy1
     set column_low [column_bottom $switch 0]
     set column_high [column_top $switch 0]
-    set strip_count [* 2 [/ [llength [dict get $switch columns]] 2]]
-    set strip_gap 0.3
-    set strip_pitch [expr {($column_high - $column_low - 0.1 + $strip_gap) / $strip_count}]
-    set strip_height [- $strip_pitch $strip_gap]
-    set cap_bus_x1 [- [lindex [dict get $switch_ring outer] 0] $bus_gap]
-    set cap_bus_x0 [- $cap_bus_x1 $bus_width]
 
-    set cap_strips {}
-    for {set index 0} {$index < $strip_count} {incr index} {
-        set y0 [+ $column_low 0.05 [* $index $strip_pitch]]
-        set y1 [+ $y0 $strip_height]
-        if {$index % 2 == 0} {
-            set net_columns [dict get $switch drain]
-            set x0 [- [lindex $net_columns 0 0] 0.1]
-            set x1 $out_bus_x0
-            set comb [list $x0 $y0 [+ $x1 0.5] $y1]
-        } else {
-            set net_columns [dict get $switch source]
-            set x0 $cap_bus_x1
-            set x1 [+ [lindex $net_columns end 2] 0.1]
-            set comb [list [- $x0 0.5] $y0 $x1 $y1]
-            lappend cap_strips [list $y0 $y1]
-        }
-        devices::rect m2 $comb
-        devices::rect m3 $comb
+    # The generator contacts alternate fingers at opposite ends below l =
+    # 0.26 um and has no option for both. We keep the gate metal to the two
+    # pad straps and one loop, because in the extracted cell GATE capacitance
+    # costs more boost than gate resistance costs time.
+    lassign [gate_loop $switch left $loop_offset] left_loop_x switch_lower_y switch_upper_y
 
-        # The strip's via2 field stops short of the bus's own, because Magic
-        # cuts overlapping via2 areas into irregular cuts.
-        devices::rect via2 [list [+ $x0 0.1] [+ $y0 0.1] [- $x1 0.1] [- $y1 0.1]]
-        foreach shape $net_columns {
-            devices::via via [centre_x $shape] [/ [+ $y0 $y1] 2.0] 0.26 [- $strip_height 0.06]
-        }
+    # Metal1 and metal2 over every column, joined by one via1 strip
+    foreach index [even_columns $switch] {
+        column_strap $switch $index
+    }
+    foreach index [odd_columns $switch] {
+        column_strap $switch $index
     }
 
-    lassign [lindex $cap_strips 0] strip_y0
-    column_reach $tracker 1 [+ $strip_y0 0.16]
-    set tracker_drain_y [+ [column_bottom $tracker 0] 0.25]
-    column_via $tracker 0 $tracker_drain_y
+    # XTRACK's source column lands on the lowest CAP strip and its gate pad
+    # on the gate loop
+    set strip_pitch [expr {($column_high - $column_low - 0.06 + $strip_gap) / $strip_count}]
+    set strip_height [- $strip_pitch $strip_gap]
+    set strip_ys {}
+    for {set index 0} {$index < $strip_count} {incr index} {
+        lappend strip_ys [+ $column_low 0.03 [* $index $strip_pitch]]
+    }
+    set tracker_x [- $left_loop_x 0.115 0.14 0.015 [dict get $track_shape width]]
+    set cap_strip_y0 [lindex $strip_ys 1]
+    set tracker_y [- [+ $cap_strip_y0 [/ $strip_height 2.0]] \
+        [/ [+ [lindex [dict get $track_shape columns] 1 1] \
+            [lindex [dict get $track_shape columns] 1 3]] 2.0]]
+    set tracker [devices::nfet XTRACK $tracker_x $tracker_y {*}$track_options]
+    set pad [gate_pad $tracker]
+    strap [centre_y $pad] [centre_x $pad] $left_loop_x
 
-    # Buses on metal2 and metal3, joined by one via2 field
+    set switch_ring [devices::ptap_ring VSS [list [- $tracker_x 0.35] [- $sy0 0.34] \
+        [+ $sx1 0.35] [+ $switch_upper_y 0.115 0.3]] 0.0]
+
+    # Buses on metal3 and metal4 between the ring's outer edges
+    set cap_bus_x1 [- [lindex [dict get $switch_ring outer] 0] $bus_gap]
+    set cap_bus_x0 [- $cap_bus_x1 $bus_width]
+    set out_bus_x0 [+ [lindex [dict get $switch_ring outer] 2] $bus_gap]
+    set out_bus_x1 [+ $out_bus_x0 $bus_width]
     set bus_y0 [lindex [dict get $switch_ring outer] 1]
-    set bus_y1 [+ [lindex [dict get $switch_ring outer] 3] 0.5]
+    set bus_y1 [lindex [dict get $switch_ring outer] 3]
     set cap_bus [list $cap_bus_x0 $bus_y0 $cap_bus_x1 $bus_y1]
     set out_bus [list $out_bus_x0 $bus_y0 $out_bus_x1 $bus_y1]
     foreach bus [list $cap_bus $out_bus] {
-        devices::rect m2 $bus
         devices::rect m3 $bus
-        devices::rect via2 [devices::grow $bus -0.1]
+        devices::rect m4 $bus
+        devices::rect via3 [devices::grow $bus -0.1]
     }
+
+    # Strips alternate from OUT at the bottom. Each via2 stays inside its
+    # column's metal2, which is too narrow for a via2 pad of its own beside
+    # the next column.
+    set first_x [lindex [dict get $switch columns] 0 0]
+    set last_x [lindex [dict get $switch columns] end 2]
+    set index 0
+    foreach y0 $strip_ys {
+        set y1 [+ $y0 $strip_height]
+        if {$index % 2 == 0} {
+            set net_columns [dict get $switch drain]
+            set comb [list [- $first_x 0.1] $y0 $out_bus_x1 $y1]
+        } else {
+            set net_columns [dict get $switch source]
+            set comb [list $cap_bus_x0 $y0 [+ $last_x 0.1] $y1]
+        }
+        devices::rect m3 $comb
+        devices::rect m4 $comb
+        devices::rect via3 [list [+ $first_x 0.1] [+ $y0 0.1] [- $last_x 0.1] [- $y1 0.1]]
+        foreach shape $net_columns {
+            set x [centre_x $shape]
+            devices::rect via2 [list [- $x 0.14] [+ $y0 0.05] [+ $x 0.14] [- $y1 0.05]]
+        }
+        incr index
+    }
+
+    set tracker_drain_y [+ [column_bottom $tracker 0] 0.2]
+    column_via $tracker 0 $tracker_drain_y
+    set tracker_source_y0 [max [+ $cap_strip_y0 0.17] [+ $tracker_drain_y 0.33]]
+    set tracker_source_y1 [min [+ $cap_strip_y0 $strip_height -0.05] \
+        [- [column_top $tracker 1] 0.03]]
+    set tracker_source_x [column_x $tracker 1]
+    devices::via via $tracker_source_x [/ [+ $tracker_source_y0 $tracker_source_y1] 2.0] \
+        0.26 [- $tracker_source_y1 $tracker_source_y0]
+    devices::rect via2 [list [- $tracker_source_x 0.14] [+ $tracker_source_y0 0.05] \
+        [+ $tracker_source_x 0.14] [- $tracker_source_y1 0.05]]
 
     # BOOST CAPACITOR
     # It takes the top left corner, as far clear of the upper track
@@ -602,16 +677,20 @@ if {[catch {
 
     # BOOST_TOP
     # Metal4 leaves the top plate downwards, passes under the bottom plate's
-    # strip and lands on the boost top ring.
+    # strip and lands on the strip across the boost top well.
+    set boost_top_width 1.5
+    set half_top [/ $boost_top_width 2.0]
     lassign [dict get $boost top] top_x0 top_y0 top_x1 top_y1
     lassign [dict get $boost bottom] strip_x0 strip_y0 strip_x1
     lassign [dict get $top_ring top] ring_x0 ring_y0 ring_x1
-    set under_y [- $strip_y0 0.3 0.5]
-    set down_x [- $top_x1 0.5]
-    set landing_x [min [max [+ $strip_x1 0.5] [+ $ring_x0 0.8]] [- $ring_x1 0.8]]
-    set boost_top_path [devices::wire m4 1.0 [list $down_x [+ $top_y0 0.5] $down_x $under_y \
-        $landing_x $under_y $landing_x [ring_y $top_ring top]]]
-    devices::stack m1 m4 $landing_x [ring_y $top_ring top]
+    set under_y [- $strip_y0 0.3 $half_top]
+    set down_x [- $top_x1 $half_top]
+    set landing_x [min [max [+ $strip_x1 0.3 $half_top] [+ $ring_x0 $half_top]] \
+        [- $ring_x1 $half_top]]
+    set boost_top_path [devices::wire m4 $boost_top_width [list $down_x [+ $top_y0 $half_top] \
+        $down_x $under_y $landing_x $under_y $landing_x $boost_top_y]]
+    devices::rect via3 [list [max [- $landing_x $half_top -0.1] [+ [ring_x $top_ring left] 0.1]] \
+        [+ $boost_top_y0 0.1] [+ $landing_x $half_top -0.1] [- $boost_top_y1 0.1]]
     foreach piece $boost_top_path {
         foreach plate [list [dict get $couple top] [dict get $couple bottom]] {
             if {[devices::touch [devices::grow $piece 0.3] $plate]} {
@@ -629,16 +708,20 @@ if {[catch {
     lassign [dict get $couple plate_side] side_x0 side_y0 side_x1
     set couple_side_x [/ [+ $side_x0 $side_x1] 2.0]
     devices::wire m3 0.3 [list $couple_side_x [+ $side_y0 0.3] $couple_side_x $upper_track_y]
-    track $upper_track_y $boost_side_x $hold_right_x
+
+    # The upper track widens downwards only, so that the boost capacitor keeps
+    # its place above it
+    set half_track [/ $track_width 2.0]
+    devices::rect m3 [list [- $boost_side_x $half_track] [- $upper_track_y $plate_track -$half_track] \
+        [+ $hold_right_x $half_track] [+ $upper_track_y $half_track]]
 
     lassign [dict get $couple capacitor] capm_x0 capm_y0 capm_x1 capm_y1
     set couple_via_x [+ $capm_x1 0.4]
     set couple_via_y [/ [+ $capm_y0 $capm_y1] 2.0]
     set tracker_drain_x [column_x $tracker 0]
-    if {$couple_via_x > $tracker_drain_x - 0.5} {
-        error "XCOUPLE has moved under XTRACK; its plate via needs another route"
-    }
-    devices::wire m2 0.3 [list $tracker_drain_x $tracker_drain_y \
+
+    # The wire is as wide as the via2 pad, so it leaves no notch beside it
+    devices::wire m2 0.37 [list $tracker_drain_x $tracker_drain_y \
         $tracker_drain_x $couple_via_y $couple_via_x $couple_via_y]
     devices::via via2 $couple_via_x $couple_via_y
 
@@ -647,7 +730,7 @@ if {[catch {
     # its bottom plate's strip across to the pass pfet's gate loop, and down.
     lassign [dict get $couple top] top_x0 top_y0 top_x1 top_y1
     set plate_x [min [max $pass_loop_x [+ $top_x0 0.3]] [- $top_x1 0.3]]
-    if {$landing_x + 1.1 > [min $plate_x $pass_loop_x]} {
+    if {$landing_x + $half_top + 0.6 > [min $plate_x $pass_loop_x]} {
         error "BOOST_TOP and PASS_GATE meet on metal4; the boost capacitor is too narrow for this plan"
     }
     set below_y [- [lindex [dict get $couple bbox] 1] 0.65]
@@ -656,14 +739,24 @@ if {[catch {
     devices::stack m1 m4 $pass_loop_x $pass_y
 
     # GATE
-    # Metal2 from the switch's loop down to the cascode's first gate column
+    # A metal2 trunk rises from the top of the cascode's gate column, clear of
+    # the island's strips, straight into the switch's bottom strap. XPASS
+    # reaches the same column on the GATE track. The trunk stays 0.3 um wide
+    # for the same reason as the gate straps.
+    set trunk_width 0.3
     set cascode_gate_x [column_x $cascode $cascode_gate]
-    set cascode_gate_y [- [column_top $cascode $cascode_gate] 0.25]
-    set jog_y [+ [column_top $cascode $cascode_gate] 0.45]
-    devices::via via $switch_loop_x $switch_lower_y
-    devices::wire m2 0.3 [list $switch_loop_x $switch_lower_y $switch_loop_x $jog_y \
-        $cascode_gate_x $jog_y $cascode_gate_x $cascode_gate_y]
-    column_via $cascode $cascode_gate $cascode_gate_y
+    if {$cascode_gate_x < $left_loop_x || $cascode_gate_x > $sx1} {
+        error "the GATE trunk misses the switch's bottom strap"
+    }
+    set trunk_y0 [+ $lower_y 0.45]
+    set trunk_y1 [- [column_top $cascode $cascode_gate] 0.03]
+    devices::via via $cascode_gate_x [/ [+ $trunk_y0 $trunk_y1] 2.0] 0.26 [- $trunk_y1 $trunk_y0]
+
+    # The via hangs below the strap, because a pad centred on it would come
+    # within 0.14 um of the columns above
+    set landing_y [- $switch_lower_y 0.045]
+    devices::wire m2 $trunk_width [list $cascode_gate_x $trunk_y0 $cascode_gate_x $landing_y]
+    devices::via via $cascode_gate_x $landing_y
 
     # VSS
     # The switch ring joins the island ring on metal2 at its right side
@@ -678,12 +771,13 @@ if {[catch {
     track $bottom_track [column_x $pass_on 1] $hold_right_x
     track $pass_y $en_copy_x [gate_link_x 2]
     track $pass_y [column_x $pass_on 0] $pass_loop_x
-    track $en_y [- $band_x 0.6] [gate_link_x 5]
+    track $en_y [- $band_x 0.6] [gate_link_x 7]
     track $gate_y $late_gate_x $cascode_gate_x
-    track $en_bar_y $en_bar_x [gate_link_x 7]
+    track $en_bar_y $en_bar_x [gate_link_x 9]
     track $en_slow_y $drop_x $late_gate_x
     track $en_bar_short_y $en_bar_short_x [lindex $release_loop 0]
-    track $en_bar_late_y $en_bar_late_x [lindex $hold_loop 0]
+    track $en_bar_late_y $en_bar_late_x [lindex $engage_loop 0]
+    track $hold_y $hold_x [lindex $hold_loop 0]
 
     # PORTS
 

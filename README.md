@@ -14,7 +14,7 @@ SPUD keeps the whole design in one sizing file, design/sizing.toml. The netlist 
 
 The models (issue 3), the runner and the optimiser are not built yet and stand on the pending list.
 
-The first cell is flip_switch, the bootstrapped nfet_01v8 switch of the mid-rail capacitors. The channel itself has no netlist, layout or bench yet, so its sign-off stays open with every row on the pending list.
+The first cell is flip_switch, the bootstrapped nfet_01v8 switch of the mid-rail capacitors. Its design notes, "Flip switch", sit in doc/, and signoff/flip_switch.toml signs it off against its own rows over the six corners of the channel. The channel itself has no netlist, layout or bench yet, so its sign-off stays open with every row on the pending list.
 
 ## Tools
 
