@@ -6,7 +6,7 @@ Flip switch on-resistance, turn-on and turn-off times and bare-device check
 
 * SUPPLY AND ENABLE
 VSUPPLY vdd 0 {vdd}
-VENABLE en 0 pulse(0 {vdd} 1n 0.3n 0.3n 12n 100n)
+VENABLE en 0 pulse(0 {vdd} 1n 0.3n 0.3n 8n 100n)
 
 * CELL, CAP HELD AND OUT A STEP BELOW
 VCAP cap 0 {fraction*vdd}
@@ -32,10 +32,10 @@ let use_charge_pc = 0
 foreach level 0.15 0.3 0.5 0.7 0.85
   alterparam fraction = $level
   reset
-  tran 5p 17n
+  tran 20p 13n
   let conductance = abs(i(vout))/0.01
-  meas tran ron_final find conductance at=12n
-  meas tran gate_final find v(xdut.gate) at=12n
+  meas tran ron_final find conductance at=8.5n
+  meas tran gate_final find v(xdut.gate) at=8.5n
   meas tran enable_half when v(en)=0.5*v(vdd) rise=1
   let ninety = 0.9*ron_final
   let tenth = 0.1*ron_final
@@ -66,9 +66,9 @@ end
 * sources, which leaves the charge that the cell sends to VDD and VSS.
 alterparam fraction = 0.667
 reset
-tran 5p 25n
-meas tran charge_cap integ i(vcap) from=0.5n to=25n
-meas tran charge_out integ i(vout) from=0.5n to=25n
+tran 20p 20n
+meas tran charge_cap integ i(vcap) from=0.5n to=20n
+meas tran charge_out integ i(vout) from=0.5n to=20n
 let use_charge_pc = -(charge_cap + charge_out)*1e12
 
 * BARE DEVICE AT HALF VDD

@@ -8,7 +8,7 @@ Flip switch device stress over the turn-ons of the channel
 
 * SUPPLY AND ENABLE
 VSUPPLY vdd 0 {vdd}
-VENABLE en 0 pulse(0 {vdd} 2n 0.3n 0.3n 12n 100n)
+VENABLE en 0 pulse(0 {vdd} 2n 0.3n 0.3n 8n 100n)
 
 * LOADS AND THEIR STARTING VOLTAGES
 CFLIP cap 0 {flip_cap}
@@ -40,7 +40,7 @@ while case < length(cap_starts)
   alterparam out_start = $&out_value
   let case = case + 1
   reset
-  tran 20p 22n
+  tran 20p 18n
   set file = stress_{$&case}.dat
   wrdata $file v(cap) v(out) v(en) v(vdd) v(xdut.en_bar) v(xdut.en_slow) v(xdut.en_bar_late) v(xdut.en_copy) v(xdut.en_bar_short) v(xdut.gate) v(xdut.boost_top) v(xdut.boost_bottom) v(xdut.pass_gate) v(xdut.pass_mid) v(xdut.stack_upper) v(xdut.stack_lower) v(xdut.hold) v(xdut.hold_mid)
 end

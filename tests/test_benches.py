@@ -6,6 +6,8 @@ from bench_runner import BENCHES, CASES, SCHEMATIC, post_command, read_figures, 
 
 LEVELS = (0.15, 0.3, 0.5, 0.7, 0.85)  # CAP over VDD, as the resistance deck steps it
 RISE_NS = 0.3  # EN edge in the resistance deck
+READ_NS = 7.5  # EN ramp start to the resistance reading
+ON_NS = 8.3  # EN ramp start to the start of its fall
 
 
 @pytest.fixture(scope="module")
@@ -23,10 +25,23 @@ def bench(tmp_path_factory):
 
 def turn_on_ns(delay_ns):
     # From the start of the EN ramp the gate is 1 - a exp(-t/tau) of its final
-    # value, with a = (tau/rise)(exp(rise/tau) - 1), so it reaches 90% at
-    # tau ln(10 a). EN crosses half VDD half way up the ramp.
+    # value, with a = (tau/rise)(exp(rise/tau) - 1). The deck reads the final
+    # conductance READ_NS after the ramp starts, and the gate crosses 90% of
+    # that reading at tau ln(a/(1 - 0.9 g)). EN crosses half VDD half way up the ramp.
     spread = delay_ns / RISE_NS * (math.exp(RISE_NS / delay_ns) - 1)
-    return delay_ns * math.log(10 * spread) - RISE_NS / 2
+    reading = 1 - spread * math.exp(-READ_NS / delay_ns)
+    return delay_ns * math.log(spread / (1 - 0.9 * reading)) - RISE_NS / 2
+
+
+def turn_off_ns(delay_ns):
+    # EN starts to fall ON_NS after it started to rise, with the gate at g, a
+    # little short of its final value. After the falling ramp the gate is
+    # (a + g - 1) exp(-t/tau), and it crosses 10% of the reading at
+    # tau ln((a + g - 1)/(0.1 reading)).
+    spread = delay_ns / RISE_NS * (math.exp(RISE_NS / delay_ns) - 1)
+    reading = 1 - spread * math.exp(-READ_NS / delay_ns)
+    start = 1 - spread * math.exp(-ON_NS / delay_ns)
+    return delay_ns * math.log((spread + start - 1) / (0.1 * reading)) - RISE_NS / 2
 
 
 # RESISTANCE
@@ -39,18 +54,22 @@ def test_resistance_by_hand(bench):
     # through an RC that settles to 1e-4 well before the deck reads it.
     # Worst resistance at CAP 0.85 VDD, 10 + 10 * 0.85 = 18.5 ohm.
     # Slowest gate at CAP 0.15 VDD, 1.2 - 0.4 * 0.15 = 1.14 ns.
-    # a = (1.14/0.3)(exp(0.3/1.14) - 1) = 1.1439, 1.14 ln(11.439) - 0.15 = 2.628 ns.
-    assert turn_on_ns(1.14) == pytest.approx(2.628, abs=1e-3)
+    # a = (1.14/0.3)(exp(0.3/1.14) - 1) = 1.1439, reading 1 - 1.1439 exp(-7.5/1.14) = 0.99841,
+    # 1.14 ln(1.1439/(1 - 0.89857)) - 0.15 = 2.612 ns.
+    assert turn_on_ns(1.14) == pytest.approx(2.612, abs=1e-3)
     assert run.figures["ron_ohm"] == pytest.approx(18.5, rel=1e-3)
     assert run.figures["turn_on_ns"] == pytest.approx(turn_on_ns(1.14), abs=0.005)
 
-    # The gate falls through the same RC after EN falls, so falling to 10% of
-    # the conductance takes as long as rising to 90% did.
-    assert run.figures["turn_off_ns"] == pytest.approx(turn_on_ns(1.14), abs=0.005)
+    # The gate falls through the same RC after EN falls. g = 1 - 1.1439 exp(-8.3/1.14) = 0.99921,
+    # 1.14 ln((1.1439 + 0.99921 - 1)/(0.1 * 0.99841)) - 0.15 = 2.629 ns.
+    assert turn_off_ns(1.14) == pytest.approx(2.629, abs=1e-3)
+    assert run.figures["turn_off_ns"] == pytest.approx(turn_off_ns(1.14), abs=0.005)
 
     # half VDD, 10 + 10 * 0.5 = 15 ohm, gate settled at VDD
     assert run.figures["ron_half_ohm"] == pytest.approx(15.0, rel=1e-3)
-    assert run.figures["gate_half_v"] == pytest.approx(1.8, abs=1e-3)
+    # the gate at half VDD has a 1.0 ns delay and reads 1.8 (1 - 1.1662 exp(-7.5)) = 1.7988 V
+    spread = 1.0 / RISE_NS * (math.exp(RISE_NS / 1.0) - 1)
+    assert run.figures["gate_half_v"] == pytest.approx(1.8 * (1 - spread * math.exp(-READ_NS / 1.0)), abs=1e-4)
 
 
 # Resistance in ohm and gate delay in ns against CAP over VDD, as in the stand-ins.
@@ -77,8 +96,8 @@ def test_use_charge_by_hand(bench):
     run = bench("resistance", "resistance_rising")
     assert not run.errors, run.errors
 
-    # 20 uA times EN's area over VDD, 0.15 + 12 + 0.15 ns, is 0.246 pC
-    assert run.figures["use_charge_pc"] == pytest.approx(20e-6 * 12.3e-9 * 1e12, rel=0.01)
+    # 20 uA times EN's area over VDD, 0.15 + 8 + 0.15 ns, is 0.166 pC
+    assert run.figures["use_charge_pc"] == pytest.approx(20e-6 * 8.3e-9 * 1e12, rel=0.01)
 
 
 def test_resistance_just_past_the_limit(bench):

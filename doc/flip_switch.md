@@ -60,8 +60,8 @@ The cell is safe only where the channel keeps to the rules below. The channel's 
 
 The cell's rows are in signoff/flip_switch.limits.toml, at the six corners of the channel and at −40 and 125 C and 1.62 and 1.98 V at each. Three benches measure them on the extracted netlist.
 
-- The resistance bench holds CAP at 0.15, 0.3, 0.5, 0.7 and 0.85 VDD with OUT 10 mV below, turns the switch on for 12 ns, and takes the resistance 11 ns after EN rises. It prints the largest resistance and the slowest turn-on, from EN crossing half VDD to 90% of the final conductance. At half VDD it also runs the bare main nfet with its gate held at the boosted voltage that the cell showed, and prints the difference as ron_check_pct.
-- The stress bench loads CAP with a 40 pF flipping capacitor and OUT with the load's 40 pF, starts them from the voltages of nine turn-ons (the cold start with CAP at 0 V and OUT at VDD, four charge steps with CAP a third of VDD above OUT, and the four mirrored discharge steps), and runs each for 12 ns on and 8 ns off. spud.stress reads the waveforms.
+- The resistance bench holds CAP at 0.15, 0.3, 0.5, 0.7 and 0.85 VDD with OUT 10 mV below, turns the switch on for 8 ns, and takes the resistance 7.5 ns after EN rises. It prints the largest resistance and the slowest turn-on, from EN crossing half VDD to 90% of the final conductance. At half VDD it also runs the bare main nfet with its gate held at the boosted voltage that the cell showed, and prints the difference as ron_check_pct.
+- The stress bench loads CAP with a 40 pF flipping capacitor and OUT with the load's 40 pF, starts them from the voltages of nine turn-ons (the cold start with CAP at 0 V and OUT at VDD, four charge steps with CAP a third of VDD above OUT, and the four mirrored discharge steps), and runs each for 8 ns on and 8 ns off. spud.stress reads the waveforms.
 - The leakage bench holds 1 V across the off switch in both directions at tt and 27 C.
 
 ### How stress is counted
