@@ -2,7 +2,7 @@ PYTHON ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS = build/netlist/flip_switch.spice build/netlist/flip_switch_bare.spice build/layout/flip_switch_sizes.tcl
-LAYOUTS = build/gds/flip_switch.gds
+LAYOUTS = build/gds/flip_switch.gds build/gds/flip_switch_bare.gds
 
 .PHONY: all netlists layouts signoff test clean
 
@@ -17,7 +17,7 @@ $(NETLISTS) &: design/sizing.toml $(wildcard netlist/*.spice) $(wildcard spud/*.
 # LAYOUTS
 layouts: $(LAYOUTS)
 
-build/gds/flip_switch.gds: layout/flip_switch.tcl layout/devices.tcl build/layout/flip_switch_sizes.tcl
+$(LAYOUTS) &: layout/flip_switch.tcl layout/devices.tcl build/layout/flip_switch_sizes.tcl
 	$(MAGIC) layout/flip_switch.tcl
 
 # SIGN-OFF

@@ -503,7 +503,9 @@ proc devices::mimcap_shape {args} {
 # TAP RINGS
 
 # The ring's inner edge lies space um outside the box. Returns its outer and
-# inner edges and the metal1 of each side, where wires and ports land.
+# inner edges and the metal1 of each side, where wires and ports land. A ring
+# with net "" gets no label, so that a supply's port can be its only label
+# and the extracted netlist puts the port where it is drawn.
 proc devices::tap_ring {diffusion contact net around space} {
     variable tap_width
     variable tap_contact
@@ -521,7 +523,9 @@ proc devices::tap_ring {diffusion contact net around space} {
         set sides [frame $layer [grow $middle [/ $width 2.0]] \
             [grow $middle [/ $width -2.0]]]
     }
-    label $net m1 [lindex $sides 0]
+    if {$net ne ""} {
+        label $net m1 [lindex $sides 0]
+    }
 
     return [dict create net $net outer $outer inner $inner \
         left [lindex $sides 0] bottom [lindex $sides 1] \

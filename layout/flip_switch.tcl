@@ -208,6 +208,164 @@ proc strip_columns {y pairs {ends {}}} {
     strip $y $xs
 }
 
+# MAIN SWITCH HELPERS
+# The cell and the bare switch both draw the main switch with these, so that
+# the resistance bench finds the same contacts, straps and buses in each.
+
+# Sizes before placing. left and right run from the device's box to the outer
+# edges of the buses or the ring, whichever reach further.
+proc switch_plan {} {
+    global flip_switch
+    set length $flip_switch(length_um)
+    set options [list -w $flip_switch(switch_width_um) -l $length \
+        -nf $flip_switch(switch_fingers)]
+    set track_options [list -w $flip_switch(track_width_um) -l $length -botc 0]
+    set shape [devices::mos_shape nfet {*}$options]
+    set track_shape [devices::mos_shape nfet {*}$track_options]
+
+    set first_x [lindex [dict get $shape columns] 0 0]
+    set last_x [lindex [dict get $shape columns] end 2]
+    set ring_room [+ $::loop_offset $::tracker_gap [dict get $track_shape width] \
+        0.35 $devices::tap_width]
+    set bus_room [- [+ $::strip_reach $::wide_space $::bus_width] $first_x]
+    set right_bus [+ [- $last_x [dict get $shape width]] $::strip_reach \
+        $::wide_space $::bus_width]
+    return [dict create options $options track_options $track_options \
+        width [dict get $shape width] track_width [dict get $track_shape width] \
+        track_columns [dict get $track_shape columns] \
+        left [max $ring_room $bus_room] right [max [+ 0.35 $devices::tap_width] $right_bus]]
+}
+
+# Draws the switch with its box's lower left corner at x y. The ring leaves
+# room for XTRACK left of the gate loop, and tracked places XTRACK there.
+# Drains are OUT and sources CAP. Every column carries metal1 and metal2 over
+# its whole length, and strips of metal3 and metal4 cross the device, OUT from
+# the bus on the right and CAP from the bus on the left. The buses lie over
+# the ring, as close to the strips as metal3 beside wide metal3 may come.
+proc draw_switch {plan x y tracked} {
+    set switch [devices::nfet XSWITCH $x $y {*}[dict get $plan options]]
+    lassign [dict get $switch bbox] sx0 sy0 sx1 sy1
+    set column_low [column_bottom $switch 0]
+    set column_high [column_top $switch 0]
+
+    # The generator contacts alternate fingers at opposite ends below l =
+    # 0.26 um and has no option for both. We keep the gate metal to the two
+    # pad straps and one loop, because in the extracted cell GATE capacitance
+    # costs more boost than gate resistance costs time.
+    set loop [gate_loop $switch left $::loop_offset]
+    lassign $loop loop_x lower_y upper_y
+
+    # Metal1 and metal2 over every column, joined by one via1 strip
+    for {set index 0} {$index < [llength [dict get $switch columns]]} {incr index} {
+        column_strap $switch $index
+    }
+
+    # Strips
+    set strip_pitch [expr {($column_high - $column_low - 0.06 + $::strip_gap) / $::strip_count}]
+    set strip_height [- $strip_pitch $::strip_gap]
+    set strip_ys {}
+    for {set index 0} {$index < $::strip_count} {incr index} {
+        lappend strip_ys [+ $column_low 0.03 [* $index $strip_pitch]]
+    }
+    set result [dict create switch $switch loop $loop]
+
+    # XTRACK's source column lands on the lowest CAP strip and its gate pad
+    # on the gate loop
+    set tracker_x [- $loop_x $::tracker_gap [dict get $plan track_width]]
+    set cap_strip_y0 [lindex $strip_ys 1]
+    if {$tracked} {
+        set source [lindex [dict get $plan track_columns] 1]
+        set tracker_y [- [+ $cap_strip_y0 [/ $strip_height 2.0]] \
+            [/ [+ [lindex $source 1] [lindex $source 3]] 2.0]]
+        set tracker [devices::nfet XTRACK $tracker_x $tracker_y \
+            {*}[dict get $plan track_options]]
+        set pad [gate_pad $tracker]
+        strap [centre_y $pad] [centre_x $pad] $loop_x
+        dict set result tracker $tracker
+    }
+
+    set ring [devices::ptap_ring "" [list [- $tracker_x 0.35] [- $sy0 0.34] \
+        [+ $sx1 0.35] [+ $upper_y 0.115 0.3]] 0.0]
+    dict set result ring $ring
+
+    # Buses on metal3 and metal4, as tall as the ring
+    set first_x [lindex [dict get $switch columns] 0 0]
+    set last_x [lindex [dict get $switch columns] end 2]
+    set cap_bus_x1 [- $first_x $::strip_reach $::wide_space]
+    set out_bus_x0 [+ $last_x $::strip_reach $::wide_space]
+    set bus_y0 [lindex [dict get $ring outer] 1]
+    set bus_y1 [lindex [dict get $ring outer] 3]
+    set cap_bus [list [- $cap_bus_x1 $::bus_width] $bus_y0 $cap_bus_x1 $bus_y1]
+    set out_bus [list $out_bus_x0 $bus_y0 [+ $out_bus_x0 $::bus_width] $bus_y1]
+    foreach bus [list $cap_bus $out_bus] {
+        devices::rect m3 $bus
+        devices::rect m4 $bus
+        devices::rect via3 [devices::grow $bus -0.1]
+    }
+    dict set result cap_bus $cap_bus
+    dict set result out_bus $out_bus
+
+    # Strips alternate from OUT at the bottom. Each via2 stays inside its
+    # column's metal2, which is too narrow for a via2 pad of its own beside
+    # the next column.
+    set index 0
+    foreach y0 $strip_ys {
+        set y1 [+ $y0 $strip_height]
+        if {$index % 2 == 0} {
+            set net_columns [dict get $switch drain]
+            set comb [list [- $first_x $::strip_reach] $y0 [lindex $out_bus 2] $y1]
+        } else {
+            set net_columns [dict get $switch source]
+            set comb [list [lindex $cap_bus 0] $y0 [+ $last_x $::strip_reach] $y1]
+        }
+        devices::rect m3 $comb
+        devices::rect m4 $comb
+        devices::rect via3 [list [+ $first_x 0.1] [+ $y0 0.1] [- $last_x 0.1] [- $y1 0.1]]
+        foreach shape $net_columns {
+            set column_x [centre_x $shape]
+            devices::rect via2 [list [- $column_x 0.14] [+ $y0 0.05] \
+                [+ $column_x 0.14] [- $y1 0.05]]
+        }
+        incr index
+    }
+
+    # XTRACK's drain takes a via1 low down, and its source a via1 and via2
+    # strip inside the CAP strip
+    if {$tracked} {
+        set drain_y [+ [column_bottom $tracker 0] 0.2]
+        column_via $tracker 0 $drain_y
+        set source_y0 [max [+ $cap_strip_y0 0.17] [+ $drain_y 0.33]]
+        set source_y1 [min [+ $cap_strip_y0 $strip_height -0.05] \
+            [- [column_top $tracker 1] 0.03]]
+        set source_x [column_x $tracker 1]
+        devices::via via $source_x [/ [+ $source_y0 $source_y1] 2.0] \
+            0.26 [- $source_y1 $source_y0]
+        devices::rect via2 [list [- $source_x 0.14] [+ $source_y0 0.05] \
+            [+ $source_x 0.14] [- $source_y1 0.05]]
+        dict set result tracker_drain_y $drain_y
+    }
+    return $result
+}
+
+# Via1 along the metal1 of a tap ring's side, with metal2 over it. The
+# strips stop short of the corners, where two of them would merge into a
+# shape that is no via.
+proc ring_strap {ring side} {
+    lassign [dict get $ring $side] x0 y0 x1 y1
+    if {$side in {left right}} {
+        devices::via via [centre_x [list $x0 $y0 $x1 $y1]] [/ [+ $y0 $y1] 2.0] \
+            0.26 [- $y1 $y0 1.2]
+    } else {
+        devices::via via [/ [+ $x0 $x1] 2.0] [centre_y [list $x0 $y0 $x1 $y1]] \
+            [- $x1 $x0 1.2] 0.26
+    }
+}
+
+# A via1 strip over part of a column
+proc column_span {device index y0 y1} {
+    devices::via via [column_x $device $index] [/ [+ $y0 $y1] 2.0] 0.26 [- $y1 $y0]
+}
+
 # DRAWING
 # Magic carries on after a failed script and exits 0. The drawing runs
 # inside catch so that a failure ends Magic with status 1 for make.
@@ -222,6 +380,14 @@ if {[catch {
     set track_width 0.3     ;# metal3 tracks
     set plate_track 0.6     ;# the upper track, BOOST_BOTTOM from the plates to XHOLD
     set track_pitch 0.8     ;# room for a via2 pad beside a track
+    set loop_offset 0.305   ;# switch edge to its gate loop, clear of the column metal
+    set tracker_gap 0.27    ;# gate loop to XTRACK's box
+    set bus_width 2.0
+    set strip_reach 0.1     ;# strips past the outer columns
+    set strip_gap 0.3
+    set strip_count 4
+    set wide_space 0.4      ;# metal3 beside metal3 wider than 3 um (met3.3d)
+    set supply_bar 1.0      ;# height of the VDD bar
 
     # CAPACITOR SHAPES
 
@@ -279,7 +445,7 @@ if {[catch {
         lappend nfets [devices::nfet $nfet_name [+ $x $drain_offset] $nfet_bottom \
             -w $flip_switch(${nfet_key}_width_um) -l $length -botc 0]
     }
-    set inverter_ring [devices::ptap_ring VSS \
+    set inverter_ring [devices::ptap_ring "" \
         [expand [union_box $nfets] 0.35 0.79 0.75 0.35] 0.0]
 
     set pfet_bottom [+ [lindex [dict get $inverter_ring outer] 3] 0.3 \
@@ -294,7 +460,7 @@ if {[catch {
         lappend pfets [devices::pfet $pfet_name $x $pfet_bottom \
             -w $flip_switch(${pfet_key}_width_um) -l $length -topc 0]
     }
-    set supply_ring [devices::ntap_ring VDD \
+    set supply_ring [devices::ntap_ring "" \
         [expand [union_box $pfets] 0.35 0.35 0.75 0.35] 0.0]
 
     # Sources to the rings
@@ -457,7 +623,6 @@ if {[catch {
     foreach side {left right} {
         devices::via via [ring_x $top_ring $side] $boost_top_y 0.26 [- $boost_top_height 0.06]
     }
-    set supply_y [+ [lindex [dict get $supply_ring outer] 1] 0.2]
 
     # ISLAND
     # The gate pull-down stack and XHOLD share one ring. Metal2 strips join
@@ -479,7 +644,7 @@ if {[catch {
         set [string tolower $name] $device
         set x [+ [lindex [dict get $device bbox] 2] 1.0]
     }
-    set island_ring [devices::ptap_ring VSS [expand [union_box [list \
+    set island_ring [devices::ptap_ring "" [expand [union_box [list \
         $cascode $release $engage $hold]] 0.7 0.79 0.35 0.35] 0.0]
 
     set cascode_loop [gate_loop $cascode left 0.35]
@@ -503,9 +668,9 @@ if {[catch {
     column_land $cascode $cascode_gate $gate_y
 
     # XHOLD's boost bottom columns reach down to the bottom track and up to the
-    # upper one, which sits clear of the boost top ring
+    # upper one, whose wide part sits clear of the boost top ring
     set upper_track_y [max [+ $hold_y $track_pitch] \
-        [+ [lindex [dict get $top_ring outer] 3] 0.9]]
+        [+ [lindex [dict get $top_ring outer] 3] $plate_track [/ $track_width -2.0]]]
     set hold_bottom_columns [odd_columns $hold]
     foreach index $hold_bottom_columns {
         set y [+ [column_bottom $hold $index] 0.25]
@@ -517,25 +682,40 @@ if {[catch {
     }
     set hold_right_x [column_x $hold [lindex $hold_bottom_columns end]]
 
-    # VDD to XCHARGE and to the cascode gate, on metal2 over the boost top well.
-    # Where the wire runs above the cascode's gate loop, metal1 rises to it.
+    # VDD
+    # A bar of metal1 and metal2 joined by via1 runs from the supply ring's
+    # lower right corner over the boost top well, and carries the VDD port.
+    # XCHARGE's sources rise to it on metal2 from via1 strips above the
+    # BOOST_TOP strip. Metal2 over the supply ring's top and right sides
+    # serves the logic's sources.
+    set supply_x0 [lindex [dict get $supply_ring right] 0]
+    set supply_x1 [- [lindex [dict get $island_ring left] 0] 0.3]
+    set supply_y0 [lindex [dict get $supply_ring bottom] 1]
+    set supply_y1 [+ $supply_y0 $supply_bar]
+    set supply [list $supply_x0 $supply_y0 $supply_x1 $supply_y1]
+    devices::rect m1 $supply
+    devices::rect m2 $supply
+    devices::via via {*}[devices::centre $supply] [- $supply_x1 $supply_x0 0.06] \
+        [- $supply_bar 0.06]
+    ring_strap $supply_ring top
+    ring_strap $supply_ring right
+
+    set charge_strap_y0 [+ $boost_top_y1 0.3]
+    foreach index [odd_columns $charge] {
+        set x [column_x $charge $index]
+        column_span $charge $index $charge_strap_y0 [- [column_top $charge $index] 0.03]
+        devices::wire m2 0.5 [list $x [+ $charge_strap_y0 0.25] $x [+ $supply_y0 0.25]]
+    }
+
+    # The cascode's gate takes a plain wire from the bar. Where the wire runs
+    # above the gate loop, metal1 rises to it.
+    set supply_y [+ $supply_y0 0.15]
     lassign $cascode_loop cascode_loop_x cascode_lower_y cascode_upper_y
     if {$supply_y > $cascode_upper_y} {
         riser $cascode_loop_x $cascode_upper_y $supply_y
     }
-    devices::via via [ring_x $supply_ring right] $supply_y
-    foreach index [odd_columns $charge] {
-        column_reach $charge $index $supply_y
-    }
     devices::via via $cascode_loop_x $supply_y
-    devices::wire m2 0.3 [list [ring_x $supply_ring right] $supply_y $cascode_loop_x $supply_y]
-
-    # Ground between the two rings
-    set ground_y [ring_y $inverter_ring bottom]
-    devices::via via [ring_x $inverter_ring right] $ground_y
-    devices::via via [ring_x $island_ring left] $ground_y
-    devices::wire m2 0.3 [list [ring_x $inverter_ring right] $ground_y \
-        [ring_x $island_ring left] $ground_y]
+    devices::wire m2 0.3 [list [- $supply_x1 0.15] $supply_y $cascode_loop_x $supply_y]
 
     # COUPLING CAPACITOR
     # It sits above the island, its capm clear of the boost capacitor's bottom
@@ -547,125 +727,29 @@ if {[catch {
     set couple [devices::mimcap XCOUPLE $couple_x $couple_y {*}$couple_options]
 
     # MAIN SWITCH
-    # Drains are OUT and sources CAP. Every column carries metal1 and metal2
-    # over its whole length, and strips of metal3 and metal4 cross the device,
-    # OUT from the bus on the right and CAP from the bus on the left. XTRACK
-    # sits left of the gate loop. The OUT bus ends on the island's right edge,
-    # unless the CAP bus needs the switch further right to clear the boost
-    # capacitor.
+    # XTRACK sits left of the gate loop. The OUT bus ends on the island's right
+    # edge, unless the CAP bus needs the switch further right to clear the
+    # boost capacitor.
 
-    set switch_options [list -w $flip_switch(switch_width_um) -l $length \
-        -nf $flip_switch(switch_fingers)]
-    set switch_shape [devices::mos_shape nfet {*}$switch_options]
-    set track_options [list -w $flip_switch(track_width_um) -l $length -botc 0]
-    set track_shape [devices::mos_shape nfet {*}$track_options]
-
-    set loop_offset 0.305       ;# device edge to the gate loop, clear of the column metal
-    set bus_width 2.0
-    set bus_gap 0.4
-    set strip_gap 0.3
-    set strip_count 4
-    set wide_space 0.4          ;# metal3 beside metal3 wider than 3 um (met3.3d)
-
-    set right_room [+ 0.35 $devices::tap_width $bus_gap $bus_width]
-    set left_room [+ $loop_offset 0.115 0.14 0.015 [dict get $track_shape width] \
-        0.35 $devices::tap_width $bus_gap $bus_width]
+    set switch_plan [switch_plan]
     set boost_capm_x1 [lindex [dict get $boost_shape capacitor] 2]
     set cap_bus_low [max [+ $boost_capm_x1 $devices::plate_clearance] \
         [+ [dict get $boost_shape width] $wide_space]]
-    set switch_x [max [- [lindex [dict get $island_ring outer] 2] $right_room \
-        [dict get $switch_shape width]] [+ $cap_bus_low $left_room]]
+    set switch_x [max [- [lindex [dict get $island_ring outer] 2] \
+        [dict get $switch_plan right] [dict get $switch_plan width]] \
+        [+ $cap_bus_low [dict get $switch_plan left]]]
     set switch_y [+ [lindex [dict get $couple capacitor] 3] $devices::plate_clearance \
         $devices::tap_width 0.34]
-    set switch [devices::nfet XSWITCH $switch_x $switch_y {*}$switch_options]
+    set drawn [draw_switch $switch_plan $switch_x $switch_y 1]
+    set switch [dict get $drawn switch]
+    set tracker [dict get $drawn tracker]
+    set tracker_drain_y [dict get $drawn tracker_drain_y]
+    set switch_ring [dict get $drawn ring]
+    set cap_bus [dict get $drawn cap_bus]
+    set out_bus [dict get $drawn out_bus]
+    set bus_y1 [lindex $cap_bus 3]
     lassign [dict get $switch bbox] sx0 sy0 sx1 sy1
-    set column_low [column_bottom $switch 0]
-    set column_high [column_top $switch 0]
-
-    # The generator contacts alternate fingers at opposite ends below l =
-    # 0.26 um and has no option for both. We keep the gate metal to the two
-    # pad straps and one loop, because in the extracted cell GATE capacitance
-    # costs more boost than gate resistance costs time.
-    lassign [gate_loop $switch left $loop_offset] left_loop_x switch_lower_y switch_upper_y
-
-    # Metal1 and metal2 over every column, joined by one via1 strip
-    foreach index [even_columns $switch] {
-        column_strap $switch $index
-    }
-    foreach index [odd_columns $switch] {
-        column_strap $switch $index
-    }
-
-    # XTRACK's source column lands on the lowest CAP strip and its gate pad
-    # on the gate loop
-    set strip_pitch [expr {($column_high - $column_low - 0.06 + $strip_gap) / $strip_count}]
-    set strip_height [- $strip_pitch $strip_gap]
-    set strip_ys {}
-    for {set index 0} {$index < $strip_count} {incr index} {
-        lappend strip_ys [+ $column_low 0.03 [* $index $strip_pitch]]
-    }
-    set tracker_x [- $left_loop_x 0.115 0.14 0.015 [dict get $track_shape width]]
-    set cap_strip_y0 [lindex $strip_ys 1]
-    set tracker_y [- [+ $cap_strip_y0 [/ $strip_height 2.0]] \
-        [/ [+ [lindex [dict get $track_shape columns] 1 1] \
-            [lindex [dict get $track_shape columns] 1 3]] 2.0]]
-    set tracker [devices::nfet XTRACK $tracker_x $tracker_y {*}$track_options]
-    set pad [gate_pad $tracker]
-    strap [centre_y $pad] [centre_x $pad] $left_loop_x
-
-    set switch_ring [devices::ptap_ring VSS [list [- $tracker_x 0.35] [- $sy0 0.34] \
-        [+ $sx1 0.35] [+ $switch_upper_y 0.115 0.3]] 0.0]
-
-    # Buses on metal3 and metal4 between the ring's outer edges
-    set cap_bus_x1 [- [lindex [dict get $switch_ring outer] 0] $bus_gap]
-    set cap_bus_x0 [- $cap_bus_x1 $bus_width]
-    set out_bus_x0 [+ [lindex [dict get $switch_ring outer] 2] $bus_gap]
-    set out_bus_x1 [+ $out_bus_x0 $bus_width]
-    set bus_y0 [lindex [dict get $switch_ring outer] 1]
-    set bus_y1 [lindex [dict get $switch_ring outer] 3]
-    set cap_bus [list $cap_bus_x0 $bus_y0 $cap_bus_x1 $bus_y1]
-    set out_bus [list $out_bus_x0 $bus_y0 $out_bus_x1 $bus_y1]
-    foreach bus [list $cap_bus $out_bus] {
-        devices::rect m3 $bus
-        devices::rect m4 $bus
-        devices::rect via3 [devices::grow $bus -0.1]
-    }
-
-    # Strips alternate from OUT at the bottom. Each via2 stays inside its
-    # column's metal2, which is too narrow for a via2 pad of its own beside
-    # the next column.
-    set first_x [lindex [dict get $switch columns] 0 0]
-    set last_x [lindex [dict get $switch columns] end 2]
-    set index 0
-    foreach y0 $strip_ys {
-        set y1 [+ $y0 $strip_height]
-        if {$index % 2 == 0} {
-            set net_columns [dict get $switch drain]
-            set comb [list [- $first_x 0.1] $y0 $out_bus_x1 $y1]
-        } else {
-            set net_columns [dict get $switch source]
-            set comb [list $cap_bus_x0 $y0 [+ $last_x 0.1] $y1]
-        }
-        devices::rect m3 $comb
-        devices::rect m4 $comb
-        devices::rect via3 [list [+ $first_x 0.1] [+ $y0 0.1] [- $last_x 0.1] [- $y1 0.1]]
-        foreach shape $net_columns {
-            set x [centre_x $shape]
-            devices::rect via2 [list [- $x 0.14] [+ $y0 0.05] [+ $x 0.14] [- $y1 0.05]]
-        }
-        incr index
-    }
-
-    set tracker_drain_y [+ [column_bottom $tracker 0] 0.2]
-    column_via $tracker 0 $tracker_drain_y
-    set tracker_source_y0 [max [+ $cap_strip_y0 0.17] [+ $tracker_drain_y 0.33]]
-    set tracker_source_y1 [min [+ $cap_strip_y0 $strip_height -0.05] \
-        [- [column_top $tracker 1] 0.03]]
-    set tracker_source_x [column_x $tracker 1]
-    devices::via via $tracker_source_x [/ [+ $tracker_source_y0 $tracker_source_y1] 2.0] \
-        0.26 [- $tracker_source_y1 $tracker_source_y0]
-    devices::rect via2 [list [- $tracker_source_x 0.14] [+ $tracker_source_y0 0.05] \
-        [+ $tracker_source_x 0.14] [- $tracker_source_y1 0.05]]
+    lassign [dict get $drawn loop] left_loop_x switch_lower_y switch_upper_y
 
     # BOOST CAPACITOR
     # It takes the top left corner, as far clear of the upper track
@@ -759,12 +843,58 @@ if {[catch {
     devices::via via $cascode_gate_x $landing_y
 
     # VSS
-    # The switch ring joins the island ring on metal2 at its right side
-    set ground_x [ring_x $switch_ring right]
-    devices::via via $ground_x [ring_y $switch_ring bottom]
-    devices::via via $ground_x [ring_y $island_ring top]
-    devices::wire m2 0.3 [list $ground_x [ring_y $switch_ring bottom] \
-        $ground_x [ring_y $island_ring top]]
+    # XHOLD's sources carry the boost bottom's current while the gate charges,
+    # so the VSS port is a metal3 plate straight over them, fed by via2 strips
+    # from metal2 over each source column. A bar of metal1, metal2 and metal3
+    # on the island ring's right side joins the plate to a rail under the
+    # bottom sides of the inverter and island rings, and climbs to the switch
+    # ring. Only the port is labelled VSS.
+    set right_edge [max [lindex $out_bus 2] [lindex [dict get $island_ring outer] 2]]
+    set plate [list [- [lindex [dict get $hold bbox] 0] 0.1] [+ $bottom_track 0.65] \
+        $right_edge [- $hold_y 0.65]]
+    lassign $plate plate_x0 plate_y0 plate_x1 plate_y1
+    devices::rect m3 $plate
+
+    # The straps stop below the upper track's via pads on the next columns
+    foreach index [even_columns $hold] {
+        column_span $hold $index [+ [column_bottom $hold $index] 0.03] [- $upper_track_y 0.6]
+        set x [column_x $hold $index]
+        devices::rect via2 [list [- $x 0.14] [max [+ $plate_y0 0.11] [+ [column_bottom $hold $index] 0.05]] \
+            [+ $x 0.14] [min [- $plate_y1 0.11] [- [column_top $hold $index] 0.05]]]
+    }
+
+    # The rail reaches down to the edge of the rings' implant, which bounds
+    # the cell already, and up to the via2 pads on the bottom track
+    set rail_y0 [- [min [lindex [dict get $inverter_ring outer] 1] \
+        [lindex [dict get $island_ring outer] 1]] 0.125]
+    set rail_m1_y1 [max [lindex [dict get $inverter_ring bottom] 3] \
+        [lindex [dict get $island_ring bottom] 3]]
+    if {$rail_m1_y1 + 0.14 > [lindex [dict get $top_ring bottom] 1]} {
+        error "the VSS rail's metal1 reaches the boost top ring"
+    }
+    set rail_x0 [lindex [dict get $inverter_ring outer] 0]
+    set bar_x0 [+ $hold_right_x 0.35]
+    devices::rect m1 [list $rail_x0 $rail_y0 $bar_x0 $rail_m1_y1]
+    devices::rect m2 [list $rail_x0 $rail_y0 $bar_x0 [- $bottom_track 0.33]]
+    devices::via via [/ [+ $rail_x0 $bar_x0 -0.2] 2.0] [/ [+ $rail_y0 $rail_m1_y1] 2.0] \
+        [- $bar_x0 $rail_x0 0.4] [- $rail_m1_y1 $rail_y0 0.06]
+
+    # The bar keeps clear of XHOLD's last BOOST_BOTTOM column and its via2
+    # pads, and the switch ring's lower right corner joins it
+    set corner_y1 [lindex [dict get $switch_ring bottom] 3]
+    set corner [list [lindex [dict get $switch_ring right] 0] \
+        [- [lindex [dict get $switch_ring bottom] 1] 0.5] $right_edge $corner_y1]
+    set bar [list $bar_x0 $rail_y0 $right_edge $corner_y1]
+    foreach piece [list $bar $corner] {
+        devices::rect m1 $piece
+        devices::rect m2 $piece
+        devices::via via {*}[devices::centre $piece] \
+            [- [lindex $piece 2] [lindex $piece 0] 0.06] [- [lindex $piece 3] [lindex $piece 1] 0.06]
+    }
+    set bar_m3 [list [+ $hold_right_x 0.65] $rail_y0 $right_edge \
+        [lindex [dict get $island_ring outer] 3]]
+    devices::via via2 {*}[devices::centre $bar_m3] \
+        [- [lindex $bar_m3 2] [lindex $bar_m3 0] 0.21] [- [lindex $bar_m3 3] [lindex $bar_m3 1] 0.21]
 
     # TRACKS
 
@@ -785,8 +915,8 @@ if {[catch {
     devices::port OUT m3 $out_bus inout signal
     devices::port EN m3 [list [- $band_x 0.6] [- $en_y 0.15] [+ $band_x 0.4] [+ $en_y 0.15]] \
         input signal
-    devices::port VDD m1 [dict get $supply_ring top] inout power
-    devices::port VSS m1 [dict get $island_ring bottom] inout ground
+    devices::port VDD m2 $supply inout power
+    devices::port VSS m3 $plate inout ground
 
     # VIEWS
 
@@ -795,6 +925,27 @@ if {[catch {
     puts "cell box: [devices::get_box]"
     devices::write_gds build/gds/flip_switch.gds
     devices::write_lef build/lef/flip_switch.lef
+
+    # BARE SWITCH
+    # The resistance bench's reference is the main switch as drawn above, with
+    # its strips, buses and ring and a label on the gate loop, and nothing
+    # else. D and S are the whole buses, as OUT and CAP are in the cell, so
+    # that the two carry the same contact and bus resistance.
+
+    devices::start flip_switch_bare
+    set bare [draw_switch $switch_plan [dict get $switch_plan left] \
+        [+ 0.34 $devices::tap_width] 0]
+    lassign [dict get $bare loop] loop_x loop_y0 loop_y1
+    devices::port D m3 [dict get $bare out_bus] inout signal
+    devices::port G m1 [list [- $loop_x 0.115] $loop_y0 [+ $loop_x 0.115] $loop_y1] \
+        input signal
+    devices::port S m3 [dict get $bare cap_bus] inout signal
+    devices::port B m1 [dict get $bare ring bottom] inout ground
+
+    puts "drc errors: [devices::drc_errors]"
+    select top cell
+    puts "cell box: [devices::get_box]"
+    devices::write_gds build/gds/flip_switch_bare.gds
 
 } problem]} {
     puts stderr "flip_switch: $problem"
