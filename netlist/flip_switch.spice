@@ -8,15 +8,17 @@ XSLOW_N EN_SLOW EN_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=${delay_n_width_um} l=$
 XDELAY EN_SLOW VSS sky130_fd_pr__cap_mim_m3_1 w=${delay_cap_side_um} l=${delay_cap_side_um}
 XLATE_P EN_BAR_LATE EN_SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=${late_p_width_um} l=${length_um}
 XLATE_N EN_BAR_LATE EN_SLOW VSS VSS sky130_fd_pr__nfet_01v8 w=${late_n_width_um} l=${length_um}
-XCOPY_P EN_COPY EN_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=${delay_p_width_um} l=${length_um}
-XCOPY_N EN_COPY EN_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=${delay_n_width_um} l=${length_um}
+XCOPY_P EN_COPY EN_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=${inverter_p_width_um} l=${length_um}
+XCOPY_N EN_COPY EN_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=${inverter_n_width_um} l=${length_um}
 XSHORT_P EN_BAR_SHORT EN_COPY VDD VDD sky130_fd_pr__pfet_01v8 w=${inverter_p_width_um} l=${length_um}
 XSHORT_N EN_BAR_SHORT EN_COPY VSS VSS sky130_fd_pr__nfet_01v8 w=${inverter_n_width_um} l=${length_um}
 
 * HOLD PULSE
 * HOLD is high from EN rising until EN_SLOW follows it, and stays low at turn-off.
-XHOLD_PA HOLD_MID EN_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=${hold_p_width_um} l=${length_um}
-XHOLD_PB HOLD EN_SLOW HOLD_MID VDD sky130_fd_pr__pfet_01v8 w=${hold_p_width_um} l=${length_um}
+* EN_SLOW takes the pfet at VDD, so that the middle node sits at HOLD and not
+* above VDD when EN_BAR rises at turn-off.
+XHOLD_PA HOLD_MID EN_SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=${hold_p_width_um} l=${length_um}
+XHOLD_PB HOLD EN_BAR HOLD_MID VDD sky130_fd_pr__pfet_01v8 w=${hold_p_width_um} l=${length_um}
 XHOLD_NA HOLD EN_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=${hold_n_width_um} l=${length_um}
 XHOLD_NB HOLD EN_SLOW VSS VSS sky130_fd_pr__nfet_01v8 w=${hold_n_width_um} l=${length_um}
 
