@@ -151,7 +151,7 @@ The flip switch departs from the plan in the ways below. The design notes of the
      - The stress row counts a voltage that a device holds for 0.5 ns, and the instantaneous peak stands as a stretch row.
      - The stress and stress_peak rows of flip_switch.
    * - Main switch width
-     - 100 µm in 20 fingers instead of the plan's 50 µm, because the boost at 1.62 V is lower than the plan's 1.6 to 1.7 V.
+     - 120 µm in 24 fingers instead of the plan's 50 µm, because the boost at 1.62 V is lower than the plan's 1.6 to 1.7 V and the extracted diffusion contacts add about 1.5 Ω per port.
      - The on_resistance row of flip_switch.
 
 Review of the flip switch change

@@ -413,7 +413,8 @@ if {[catch {
     # ENABLE COLUMNS
     # Each column is a pfet above an nfet with the drain columns in line, a
     # metal2 drain link on them and a metal2 gate link to their right. Columns 5
-    # and 6 are the hold NOR, one input each. Columns 7 and 8 are the pass
+    # and 6 are the hold NOR, one input each, with the series pfet at HOLD in
+    # column 5 and the one at VDD in column 6. Columns 7 and 8 are the pass
     # pfet's gate control, with XON and XFOLLOW below, next to the boost top
     # well so that GATE and PASS_GATE stay short. Column 9 holds XCLEAR alone.
 
@@ -422,12 +423,12 @@ if {[catch {
     set nfet_bottom 1.2
     set columns {
         {XBAR_P inverter_p XBAR_N inverter_n}
-        {XCOPY_P delay_p XCOPY_N delay_n}
+        {XCOPY_P inverter_p XCOPY_N inverter_n}
         {XSHORT_P inverter_p XSHORT_N inverter_n}
         {XSLOW_P delay_p XSLOW_N delay_n}
         {XLATE_P late_p XLATE_N late_n}
-        {XHOLD_PA hold_p XHOLD_NA hold_n}
-        {XHOLD_PB hold_p XHOLD_NB hold_n}
+        {XHOLD_PB hold_p XHOLD_NA hold_n}
+        {XHOLD_PA hold_p XHOLD_NB hold_n}
         {XOFF_ENABLE pass_off XON pass_on}
         {XOFF_LATE pass_off XFOLLOW pass_track}
         {{} {} XCLEAR bottom_clear}
@@ -470,7 +471,7 @@ if {[catch {
         riser [column_x $pfet 1] [- [column_top $pfet 1] 0.1] [ring_y $supply_ring top]
         riser [column_x $nfet 1] [+ [column_bottom $nfet 1] 0.1] [ring_y $inverter_ring bottom]
     }
-    lassign [lrange $pfets 5 8] hold_pa hold_pb off_enable off_late
+    lassign [lrange $pfets 5 8] hold_pb hold_pa off_enable off_late
     lassign [lrange $nfets 5 9] hold_na hold_nb pass_on follow clear
     riser [column_x $off_enable 0] [- [column_top $off_enable 0] 0.1] [ring_y $supply_ring top]
     riser [column_x $hold_pa 0] [- [column_top $hold_pa 0] 0.1] [ring_y $supply_ring top]
@@ -500,7 +501,7 @@ if {[catch {
     set en_bar_short_x [drain_link 2 $en_bar_short_y]
     drain_link 3 $en_slow_y
     set en_bar_late_x [drain_link 4 $en_bar_late_y]
-    set hold_x [drain_link 6 $hold_y]
+    set hold_x [drain_link 5 $hold_y]
 
     gate_link 0 $en_y
     gate_link 1 $en_bar_y
@@ -539,7 +540,7 @@ if {[catch {
     column_land $pass_on 0 $pass_y
 
     # HOLD_MID joins the right columns of the NOR's pfets in the same way. HOLD
-    # joins XHOLD_NA's left column to column 6's drain link low down, clear of
+    # joins XHOLD_NB's left column to column 5's drain link low down, clear of
     # column 5's gate link.
     set hold_mid_y [- [column_top $hold_pb 1] 0.3]
     column_via $hold_pa 1 $hold_mid_y
@@ -552,7 +553,6 @@ if {[catch {
     column_via $hold_nb 0 $hold_low_y
     devices::wire m2 0.3 [list [column_x $hold_na 0] $hold_low_y \
         [column_x $hold_nb 0] $hold_low_y]
-    link [column_x $hold_nb 0] $hold_low_y [centre_y [column $hold_nb 0]]
 
     # Boost bottom columns reach down to the bottom track
     foreach {device index} [list $pass_on 1 $follow 1 $clear 0] {
@@ -684,10 +684,14 @@ if {[catch {
 
     # VDD
     # A bar of metal1 and metal2 joined by via1 runs from the supply ring's
-    # lower right corner over the boost top well, and carries the VDD port.
-    # XCHARGE's sources rise to it on metal2 from via1 strips above the
-    # BOOST_TOP strip. Metal2 over the supply ring's top and right sides
-    # serves the logic's sources.
+    # lower right corner over the boost top well. The VDD port is a pad on the
+    # bar between the ring and XCHARGE, so that the bar makes two straps that
+    # meet only at the port. The left strap feeds the logic through metal2
+    # over the supply ring's top and right sides. The right strap feeds
+    # XCHARGE, whose sources rise to it on metal2 from via1 strips above the
+    # BOOST_TOP strip. XCHARGE drives current back into VDD while the boost
+    # top rises above it, and a shared strap would lift the logic's sources
+    # above the port.
     set supply_x0 [lindex [dict get $supply_ring right] 0]
     set supply_x1 [- [lindex [dict get $island_ring left] 0] 0.3]
     set supply_y0 [lindex [dict get $supply_ring bottom] 1]
@@ -700,6 +704,16 @@ if {[catch {
     ring_strap $supply_ring top
     ring_strap $supply_ring right
 
+    # Port pad midway between the ring and XCHARGE's first riser
+    set ring_edge [lindex [dict get $supply_ring outer] 2]
+    set charge_edge [- [column_x $charge [lindex [odd_columns $charge] 0]] 0.25]
+    set pad_x [/ [+ $ring_edge $charge_edge] 2.0]
+    if {$charge_edge - $ring_edge < $supply_bar} {
+        error "XCHARGE's first riser leaves no room for the VDD port beside the supply ring"
+    }
+    set vdd_pad [list [- $pad_x [/ $supply_bar 2.0]] $supply_y0 \
+        [+ $pad_x [/ $supply_bar 2.0]] $supply_y1]
+
     set charge_strap_y0 [+ $boost_top_y1 0.3]
     foreach index [odd_columns $charge] {
         set x [column_x $charge $index]
@@ -707,15 +721,14 @@ if {[catch {
         devices::wire m2 0.5 [list $x [+ $charge_strap_y0 0.25] $x [+ $supply_y0 0.25]]
     }
 
-    # The cascode's gate takes a plain wire from the bar. Where the wire runs
-    # above the gate loop, metal1 rises to it.
+    # The cascode's gate takes a plain wire from the bar. It leaves the top of
+    # the gate loop on metal2, because the bar can lie above the island ring,
+    # where a metal1 riser would short VDD to the ring's VSS.
     set supply_y [+ $supply_y0 0.15]
     lassign $cascode_loop cascode_loop_x cascode_lower_y cascode_upper_y
-    if {$supply_y > $cascode_upper_y} {
-        riser $cascode_loop_x $cascode_upper_y $supply_y
-    }
-    devices::via via $cascode_loop_x $supply_y
-    devices::wire m2 0.3 [list [- $supply_x1 0.15] $supply_y $cascode_loop_x $supply_y]
+    devices::via via $cascode_loop_x $cascode_upper_y
+    devices::wire m2 0.3 [list [- $supply_x1 0.15] $supply_y $cascode_loop_x $supply_y \
+        $cascode_loop_x $cascode_upper_y]
 
     # COUPLING CAPACITOR
     # It sits above the island, its capm clear of the boost capacitor's bottom
@@ -915,7 +928,7 @@ if {[catch {
     devices::port OUT m3 $out_bus inout signal
     devices::port EN m3 [list [- $band_x 0.6] [- $en_y 0.15] [+ $band_x 0.4] [+ $en_y 0.15]] \
         input signal
-    devices::port VDD m2 $supply inout power
+    devices::port VDD m2 $vdd_pad inout power
     devices::port VSS m3 $plate inout ground
 
     # VIEWS

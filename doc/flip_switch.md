@@ -60,7 +60,7 @@ The cell is safe only where the channel keeps to the rules below. The channel's 
 
 The cell's rows are in signoff/flip_switch.limits.toml, at the six corners of the channel and at −40 and 125 C and 1.62 and 1.98 V at each. Three benches measure them on the extracted netlist.
 
-- The resistance bench holds CAP at 0.15, 0.3, 0.5, 0.7 and 0.85 VDD with OUT 10 mV below, turns the switch on for 8 ns, and takes the resistance 7.5 ns after EN rises. It prints the largest resistance and the slowest turn-on, from EN crossing half VDD to 90% of the final conductance. At half VDD it also runs the bare main nfet with its gate held at the boosted voltage that the cell showed, and prints the difference as ron_check_pct.
+- The resistance bench holds CAP at 0.15, 0.3, 0.5, 0.7 and 0.85 VDD with OUT 10 mV below, turns the switch on for 8 ns, and takes the resistance 7.5 ns after EN rises. It prints the largest resistance and the slowest turn-on, from EN crossing half VDD to 90% of the final conductance. At half VDD it also runs flip_switch_bare with its gate held at the boosted voltage that the cell showed, and prints the difference as ron_check_pct. flip_switch_bare is a second drawn cell that holds only the main switch, drawn by the same procedure with the same contacts, straps and buses, so the check compares like with like after extraction. A bare nfet from the schematic would carry none of the 1.5 Ω per port that the diffusion contacts and buses add, and would differ from the cell by about 20% for that reason alone.
 - The stress bench loads CAP with a 40 pF flipping capacitor and OUT with the load's 40 pF, starts them from the voltages of nine turn-ons (the cold start with CAP at 0 V and OUT at VDD, four charge steps with CAP a third of VDD above OUT, and the four mirrored discharge steps), and runs each for 8 ns on and 8 ns off. spud.stress reads the waveforms.
 - The leakage bench holds 1 V across the off switch in both directions at tt and 27 C.
 
@@ -68,10 +68,20 @@ The cell's rows are in signoff/flip_switch.limits.toml, at the six corners of th
 
 spud.stress reports, for every MOS device, |Vgs|, |Vgd|, |Vds| and the gate-to-bulk voltage in accumulation only, that is an nfet gate below its bulk or a pfet gate above its well. With a channel present the gate oxide sees Vgs and Vgd, not Vgb, so a boosted nfet with its bulk at VSS is judged by its Vgs and Vgd. The stress row counts a voltage only where a device holds it for 0.5 ns. The bench's enable edges take 0.3 ns, and the output of every CMOS inverter kicks past its rail by a few tens of millivolts for about one edge. The row's figure leaves those kicks out, and the instantaneous peak is printed as stress_peak_v in a stretch row. Figures are printed to the millivolt, because ngspice's relative tolerance of 1e-3 is about 2 mV at 1.98 V.
 
+### Why the stress row is out of reach
+
+The specification's limit of 1.98 V equals the supply at the 1.98 V points. Every node that a device holds at a rail sits beyond that rail by the current pushed into it times the resistance of the device that holds it, and a neighbouring edge or a moving boost plate always pushes some current. Each device whose gate sits at one rail and whose drain or source sits on such a node then holds a little more than 1.98 V for as long as the current flows. On the extracted cell these excursions are 1 to 10 mV and last longer than 0.5 ns, from three sources.
+
+- BOOST_BOTTOM dips below VSS while XHOLD holds it and the gate draws its charge through the boost capacitor.
+- HOLD dips below VSS at turn-off, when the falling bottom plate couples through XHOLD's gate.
+- The logic's VDD rises above the port while XCHARGE returns current from BOOST_TOP at turn-on.
+
+We made three attempts, each recorded in the row. Each moved the figure by a few millivolts and none brought it to 1.980 V on the extracted netlist at every point. The row stands on the pending list with its best figure.
+
 ## Changes to the plan
 
 - **The boost is a fraction of VDD.** The plan asks for a regulated Vgs. We have no reference in the cell, and a regulator would draw current in idle, where the channel may take 1 µA in all. The boost is set by capacitor ratio, and we bound the stress by sequence instead. The boost is referenced to CAP, the gate charges from VDD while the boost bottom is held at VSS, the turn-off takes the whole boost domain down before the stack engages, and the stack itself engages late. At 1.62 V the boost still leaves the resistance well inside its row.
 - **The gate pull-down is a stack of three.** XCASCODE has its gate at VDD as the plan asks. XRELEASE (EN_BAR_SHORT) releases the stack at once when EN rises, and XENGAGE (EN_BAR_LATE) engages it only after the boost domain has come down, so that XCASCODE never sees the full boosted gate.
 - **|Vgb| is counted in accumulation only.** Any boosted nfet with its bulk at VSS has |Vgb| near 3 V when on, so the plan's 1.98 V bound on |Vgb| in every state cannot be met by any boosted switch (the second review of the plan, case 3). |Vgs| and |Vgd| stay bounded at all times.
 - **The stress row counts held voltages.** The row counts a voltage that a device holds for 0.5 ns, and the instantaneous peak stands as a stretch row.
-- **The main switch is 100 µm wide.** The plan's 50 µm needs 1.6 to 1.7 V of gate drive for 16 Ω, which a boost that is a fraction of VDD does not give at 1.62 V.
+- **The main switch is 120 µm wide.** The plan's 50 µm needs 1.6 to 1.7 V of gate drive for 16 Ω, which a boost that is a fraction of VDD does not give at 1.62 V, and the extracted diffusion contacts add about 1.5 Ω per port.
