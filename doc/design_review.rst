@@ -148,7 +148,7 @@ The flip switch departs from the plan in the ways below. The design notes of the
      - The plan's stress bench prints \|Vgb\| of every device. We count it in accumulation only (case 3 of issue 6).
      - The stress row of flip_switch.
    * - Held stress
-     - The stress row counts a voltage that a device holds for 0.5 ns, and the instantaneous peak stands as a stretch row.
+     - The stress row counts a voltage that a device holds for 0.5 ns, and the instantaneous peak stands as a stretch row. The held figure is 1.982 V on the extracted cell, so the row stands on the pending list as out of reach after three recorded attempts.
      - The stress and stress_peak rows of flip_switch.
    * - Main switch width
      - 120 µm in 24 fingers instead of the plan's 50 µm, because the boost at 1.62 V is lower than the plan's 1.6 to 1.7 V and the extracted diffusion contacts add about 1.5 Ω per port.
@@ -196,8 +196,8 @@ One reviewer who saw only the plan, the netlist template, the sizing file and th
    * - R6
      - A 1.98 V row at a 1.98 V supply has no margin, so pass or fail sits in the last printed digit.
      - minor
-     - Kept. The limit is the specification's and does not change. The design notes say so, and the figure is printed to the millivolt, the resolution of the solver.
-     - The stress row.
+     - Kept. The limit is the specification's and does not change. The figure is printed to the millivolt, the resolution of the solver. On the extracted cell it reads 1.982 V, and the row stands on the pending list as out of reach after three recorded attempts.
+     - The stress row and its three attempt records.
    * - R7
      - XCASCODE holds CAP + boost − (VDD − Vt), 1.93 V at CAP = 0.85 VDD, and exceeds 1.98 V above about 0.88 VDD.
      - minor

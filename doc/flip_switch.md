@@ -78,6 +78,24 @@ The specification's limit of 1.98 V equals the supply at the 1.98 V points. Ever
 
 We made three attempts, each recorded in the row. Each moved the figure by a few millivolts and none brought it to 1.980 V on the extracted netlist at every point. The row stands on the pending list with its best figure.
 
+## Results
+
+The table gives the worst figure of each row over its points, from `signoff run signoff/flip_switch.toml` on the extracted cells (parasitics "rc") at commit 9e0f8ea.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| on_resistance | at most 30 Ω | 22.60 Ω | ss_low, 125 C, 1.62 V |
+| stress (held 0.5 ns) | at most 1.98 V | 1.982 V, missed | ss_low, 125 C, 1.98 V |
+| turn_on | at most 3 ns | 2.49 ns | ss_low, −40 C, 1.62 V |
+| off_leakage | at most 1 nA | 0.054 nA | tt, 27 C |
+| area | at most 1,500 µm² | 1,429 µm² | layout |
+| resistance_check | at most 10% | 0.0016% | ss_low, −40 C, 1.62 V |
+| stress_peak (stretch) | at most 1.98 V | 2.165 V, missed | sf_low, −40 C, 1.98 V |
+
+- The stress row is out of reach, as the section on stress explains, and stands on the pending list with its three attempts.
+- The cell is 43.0 × 33.2 µm. The drawn main switch alone, flip_switch_bare, is 126 µm².
+- The whole run took 8 min 20 s on 8 cores, 63 min of processor time in all.
+
 ## Changes to the plan
 
 - **The boost is a fraction of VDD.** The plan asks for a regulated Vgs. We have no reference in the cell, and a regulator would draw current in idle, where the channel may take 1 µA in all. The boost is set by capacitor ratio, and we bound the stress by sequence instead. The boost is referenced to CAP, the gate charges from VDD while the boost bottom is held at VSS, the turn-off takes the whole boost domain down before the stack engages, and the stack itself engages late. At 1.62 V the boost still leaves the resistance well inside its row.
