@@ -157,7 +157,7 @@ The flip switch departs from the plan in the ways below. The design notes of the
 Review of the flip switch change
 --------------------------------
 
-One reviewer who saw only the plan, the netlist template, the sizing file and the flip switch design notes reviewed the changes above. The reviewer ran short ngspice decks of its own on the schematic. Its ten findings and what we did with each are below.
+The changes above had one design review, which took only the plan, the netlist template, the sizing file and the flip switch design notes as its input. It ran short ngspice decks of its own on the schematic. Its ten findings and what we did with each are below.
 
 .. list-table::
    :header-rows: 1
