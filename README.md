@@ -90,5 +90,8 @@ The folders of parts that are not built yet, such as rules/, xschem/ and verilog
 
 | run | time |
 |---|---|
-| `.ci/run` on a clean clone | not measured yet |
-| one extracted flip_switch deck | not measured yet |
+| `.ci/run` on a clean clone at commit cff17ba, empty HOME, pinned to 2 cores with `taskset -c 0,1` | 33 min 15 s, of which the flip switch's spec check took 31 min 36 s and the unit tests 81 s |
+| one extracted flip_switch resistance deck, ss_low, −40 C, 1.62 V, one thread | 53 s |
+| one extracted flip_switch stress deck, ss_low, −40 C, 1.98 V, nine turn-ons, one thread | 97 s |
+
+The flip switch runs 49 extracted decks in all (24 resistance, 24 stress and one leakage), about 60 minutes of processor time.
