@@ -99,7 +99,7 @@ The design review of the channel plan has seven serious findings in its section 
 Cases of issue 6
 ----------------
 
-Issue 6 holds three cases from a second reading of the plan, none of them simulated there. We have not simulated cases 1 and 2 either, because the parts they concern are not built. Their rules are written here as the description of those parts.
+Issue 6 holds three cases from a second reading of the plan, none of them simulated there. The parts that cases 1 and 2 concern are not built, so their rules are written here as the description of those parts. Case 1 was simulated once since, in the design review of the flip switch change (finding R2 below), with the load driven class-D and stopped straight into idle. Case 2 has not been simulated.
 
 .. list-table::
    :header-rows: 1
