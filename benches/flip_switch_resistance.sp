@@ -19,6 +19,10 @@ VBARE_OUT bare_out 0 {0.5*vdd-step}
 VBARE_GATE bare_gate 0 {bare_gate}
 XBARE bare_out bare_gate bare_cap 0 flip_switch_bare
 
+* SOLVER
+* Steps follow the edges, as in the stress bench.
+.option klu trtol=1
+
 .control
 set num_threads=1
 let ron_max = 0
@@ -32,7 +36,7 @@ let use_charge_pc = 0
 foreach level 0.15 0.3 0.5 0.7 0.85
   alterparam fraction = $level
   reset
-  tran 20p 13n
+  tran 100p 13n
   let conductance = abs(i(vout))/0.01
   meas tran ron_final find conductance at=8.5n
   meas tran gate_final find v(xdut.gate) at=8.5n
@@ -66,7 +70,7 @@ end
 * sources, which leaves the charge that the cell sends to VDD and VSS.
 alterparam fraction = 0.667
 reset
-tran 20p 20n
+tran 100p 20n
 meas tran charge_cap integ i(vcap) from=0.5n to=20n
 meas tran charge_out integ i(vout) from=0.5n to=20n
 let use_charge_pc = -(charge_cap + charge_out)*1e12
