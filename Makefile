@@ -21,7 +21,8 @@ $(LAYOUTS) &: layout/flip_switch.tcl layout/devices.tcl build/layout/flip_switch
 	$(MAGIC) layout/flip_switch.tcl
 
 # SIGN-OFF
-# The flip switch must pass. The channel is not drawn yet and ends OPEN.
+# Both end OPEN while their unmet rows stand on the pending list, and .ci/run
+# judges the verdicts.
 signoff: netlists layouts
 	signoff run signoff/flip_switch.toml
 	signoff run signoff/adiabatic_channel.toml
