@@ -45,11 +45,11 @@ def netlists():
 def compose(deck, cell, temp, vdd):
     body = deck.read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
     lines = [
-        f"* {deck.stem} on {cell.name}",
+        f"* {deck.stem} on {cell.name if cell else 'kit devices'}",
         f".lib {library()} tt",
         f".temp {temp}",
         f".param vdd={vdd}",
-        f".include {cell}",
+        f".include {cell}" if cell else "",
         body,
     ]
     return "\n".join(lines) + "\n"

@@ -139,6 +139,26 @@ def test_stress_without_inner_nodes_fails(bench):
     assert "stress_max_v" not in read_figures(post.stdout)
 
 
+# KIT MODELS
+
+def test_xhigh_po_model_ignores_temperature(tmp_path):
+    run = run_bench(BENCHES / "xhigh_po_temperature.sp", None, tmp_path)
+    assert not run.errors, run.errors
+    figures = run.figures
+
+    # the temperature reaches the models
+    assert figures["nfet_hot_ua"] > 1.2 * figures["nfet_cold_ua"]
+
+    # 15 squares at about 2.56 kohm each, as the plan's delay figures assume
+    assert figures["resistance_room_ohm"] == pytest.approx(15 * 2560, rel=0.02)
+
+    # The card's tc1 of -2.47e-3/K would take 24% off at 125 C. The model moves
+    # under 1%, so the non-overlap time is derated by hand, and a kit update that
+    # adds the coefficient must also remove that derating.
+    for corner in ("cold", "hot"):
+        assert figures[f"resistance_{corner}_ohm"] == pytest.approx(figures["resistance_room_ohm"], rel=0.01)
+
+
 # SCHEMATIC
 
 def test_stress_on_the_schematic(tmp_path):
