@@ -21,7 +21,7 @@ SOUT out out_set release 0 start_switch
 .model start_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 
 * SOLVER
-* A tight truncation tolerance under a 100 ps step ceiling takes short steps
+* A tight truncation tolerance under a 50 ps step ceiling takes short steps
 * on the edges and long ones on the plateaus. A fixed 20 ps ceiling with the
 * default tolerance sampled the sharpest peaks too coarsely.
 .option klu trtol=1
@@ -46,7 +46,7 @@ while case < length(cap_starts)
   alterparam out_start = $&out_value
   let case = case + 1
   reset
-  tran 100p 15n
+  tran 50p 15n
   set file = stress_{$&case}.dat
   wrdata $file v(cap) v(out) v(en) v(vdd) v(xdut.en_bar) v(xdut.en_slow) v(xdut.en_bar_late) v(xdut.en_copy) v(xdut.en_bar_short) v(xdut.gate) v(xdut.boost_top) v(xdut.boost_bottom) v(xdut.pass_gate) v(xdut.pass_mid) v(xdut.stack_upper) v(xdut.stack_lower) v(xdut.hold) v(xdut.hold_mid)
 end
