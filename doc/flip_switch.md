@@ -61,12 +61,12 @@ The cell is safe only where the channel keeps to the rules below. The channel's 
 The cell's rows are in signoff/flip_switch.limits.toml, at the six corners of the channel and at −40 and 125 C and 1.62 and 1.98 V at each. Three benches measure them on the extracted netlist.
 
 - The resistance bench holds CAP at 0.15, 0.3, 0.5, 0.7 and 0.85 VDD with OUT 10 mV below, turns the switch on for 8 ns, and takes the resistance 7.5 ns after EN rises. It prints the largest resistance and the slowest turn-on, from EN crossing half VDD to 90% of the final conductance. At half VDD it also runs flip_switch_bare with its gate held at the boosted voltage that the cell showed, and prints the difference as ron_check_pct. flip_switch_bare is a second drawn cell that holds only the main switch, drawn by the same procedure with the same contacts, straps and buses, so the check compares like with like after extraction. A bare nfet from the schematic would carry none of the 1.5 Ω per port that the diffusion contacts and buses add, and would differ from the cell by about 20% for that reason alone.
-- The stress bench loads CAP with a 40 pF flipping capacitor and OUT with the load's 40 pF, starts them from the voltages of nine turn-ons (the cold start with CAP at 0 V and OUT at VDD, four charge steps with CAP a third of VDD above OUT, and the four mirrored discharge steps), and runs each for 8 ns on and 8 ns off. spud.stress reads the waveforms.
+- The stress bench loads CAP with a 40 pF flipping capacitor and OUT with the load's 40 pF, starts them from the voltages of nine turn-ons (the cold start with CAP at 0 V and OUT at VDD, four charge steps with CAP a third of VDD above OUT, and the four mirrored discharge steps), and runs each for 8 ns on and 4.4 ns off. spud.stress reads the waveforms.
 - The leakage bench holds 1 V across the off switch in both directions at tt and 27 C.
 
 ### How stress is counted
 
-spud.stress reports, for every MOS device, |Vgs|, |Vgd|, |Vds| and the gate-to-bulk voltage in accumulation only, that is an nfet gate below its bulk or a pfet gate above its well. With a channel present the gate oxide sees Vgs and Vgd, not Vgb, so a boosted nfet with its bulk at VSS is judged by its Vgs and Vgd. The stress row counts a voltage only where a device holds it for 0.5 ns. The bench's enable edges take 0.3 ns, and the output of every CMOS inverter kicks past its rail by a few tens of millivolts for about one edge. The row's figure leaves those kicks out, and the instantaneous peak is printed as stress_peak_v in a stretch row. Figures are printed to the millivolt, because ngspice's relative tolerance of 1e-3 is about 2 mV at 1.98 V.
+spud.stress reports, for every MOS device, |Vgs|, |Vgd|, |Vds| and the gate-to-bulk voltage in accumulation only, that is an nfet gate below its bulk or a pfet gate above its well. With a channel present the gate oxide sees Vgs and Vgd, not Vgb, so a boosted nfet with its bulk at VSS is judged by its Vgs and Vgd. The stress row counts a voltage only where a device holds it for 0.5 ns, and the stress_peak row counts it at any instant. Both hold the specification's 1.98 V. The bench's enable edges take 0.3 ns, and the output of a CMOS inverter kicks past its rail for about one edge, which only the stress_peak row sees. Figures are printed to the millivolt, because ngspice's relative tolerance of 1e-3 is about 2 mV at 1.98 V.
 
 ### Why the stress row is out of reach
 
@@ -77,6 +77,35 @@ The specification's limit of 1.98 V equals the supply at the 1.98 V points. Ever
 - The logic's VDD rises above the port while XCHARGE returns current from BOOST_TOP at turn-on.
 
 We made three attempts, each recorded in the row. Each moved the figure by a few millivolts and none brought it to 1.980 V on the extracted netlist at every point. The row stands on the pending list with its best figure.
+
+### Solver settings and cost
+
+Both transient benches use ngspice's KLU solver and a truncation tolerance of 1 in place of the default 7. The step ceiling is 100 ps in the resistance bench and 50 ps in the stress bench, where it was 20 ps in both. The tight tolerance makes the solver take short steps on the edges and long ones on the plateaus. The stress bench also stops each case at 15 ns instead of 18 ns, 4.4 ns after EN has fallen. In the run with the old benches, no worst figure at any point came later than 2.6 ns after EN started to fall.
+
+We ran `signoff run signoff/flip_switch.toml` under `/usr/bin/time -v` on a clean clone, once at commit c0c066f with the old benches and once at commit 17d537b with the new ones, on the same 8-core machine. Processor time is user plus system time of the command. The second run shared the machine with other simulations, so its processor time is, if anything, on the high side.
+
+| run | wall time | processor time |
+|---|---|---|
+| c0c066f, old benches | 9 min 8 s | 70.2 min |
+| 17d537b, new benches | 2 min 58 s | 15.1 min |
+
+We compared each row's figure at every point from the two runs' spec/values.csv files. For the two stress figures we also ran the new stress deck at all 24 points with a 5 ps step ceiling and the default tolerance, as a reference.
+
+| row | worst before | worst after | largest change at any point |
+|---|---|---|---|
+| on_resistance | 22.600 Ω, ss_low, 125 C, 1.62 V | 22.595 Ω, same point | 0.10% |
+| turn_on | 2.4854 ns, ss_low, −40 C, 1.62 V | 2.4867 ns, same point | 0.58% |
+| off_leakage | 0.05356 nA, tt, 27 C | 0.05356 nA | none, an operating point |
+| area | 1,429 µm² | 1,429 µm² | none, the same layout |
+| resistance_check | 0.0016%, ss_low, −40 C, 1.62 V | 0.042% | 0.04 percentage points |
+| stress (held 0.5 ns) | 1.982 V, ss_low, 125 C, 1.98 V | 1.981 V at every 1.98 V point | 1 mV |
+| stress_peak | 2.165 V, sf_low, −40 C, 1.98 V | 2.168 V, same point | 8 mV, at ff_low, −40 C, 1.98 V |
+
+- Every row but stress_peak is within 1%, and the held stress figure is within 2 mV, at every point.
+- The stress_peak figure moved by more than 2 mV at 9 of the 24 points, by up to 8 mV. It is the top of a spike about 100 ps wide, and the old 20 ps ceiling with the default tolerance read it low. Against the 5 ps reference the old bench was up to 8 mV low (6 points beyond 2 mV), and the new one is up to 5 mV off (3 points beyond 2 mV, the worst at ss_high, −40 C, 1.98 V).
+- At that point the peak read 2.106 to 2.111 V over step ceilings from 20 to 100 ps and tolerances from 0.2 to 1. We take a few millivolts as the resolution of the peak figure.
+- The held figure is within 2 mV of the reference at every point.
+- resistance_check compares two simulations of the same main switch and sits near zero, so we give its change in percentage points.
 
 ## Results
 
