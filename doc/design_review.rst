@@ -99,7 +99,7 @@ The design review of the channel plan has seven serious findings in its section 
 Cases of issue 6
 ----------------
 
-Issue 6 holds three cases from a second reading of the plan, none of them simulated there. The parts that cases 1 and 2 concern are not built, so their rules are written here as the description of those parts. Case 1 was simulated once since, in the design review of the flip switch change (finding R2 below), with the load driven class-D and stopped straight into idle. Case 2 has not been simulated.
+Issue 6 holds three cases from a second reading of the plan, none of them simulated there. The parts that cases 1 and 2 concern are not built, so their rules are written here as the description of those parts. Case 1 was simulated once since, in the design review of the flip switch change (finding R2 below), with the load driven class-D and stopped straight into idle. For case 2 we simulated the premise, that the kit's xhigh_po model does not move with temperature. The bench xhigh_po_temperature gave 38.48, 38.49 and 38.45 kΩ for 15 squares at tt and −40, 27 and 125 C, while an nfet beside it moved its current by 42% over the same range. The card's coefficient would take 24% off at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ Issue 6 holds three cases from a second reading of the plan, none of them simula
      - The optimiser is rewarded for a short resistor, and a 10-square cell that simulates 1.33 ns at low RC gives about 1.01 ns on silicon at 125 C, which leaves nothing for driver skew after the 1 ns sequencer overlap.
      - not built yet
      - A project row of nonoverlap_cell, also used as a constraint of the optimiser, requires the simulated low-RC t_nov times 0.76 to exceed 1 ns plus the worst gate-driver skew. The factor 0.76 is the card's tc1 of −2.47e-3/K over the 98 K from 27 C to 125 C. With the 0.3 ns skew at the top of what the review saw, the simulated t_nov must reach 1.71 ns, above the 1.5 ns floor of the rising-delay row in issue 4.
-     - The row of nonoverlap_cell (issue 4) and the constraint of the SPUD optimiser. Not built yet. Both stand in signoff/pending.
+     - The row of nonoverlap_cell (issue 4) and the constraint of the SPUD optimiser. Not built yet. Both stand in signoff/pending. The bench test of the xhigh_po model fails if a kit update adds the coefficient, so that the hand derating is not counted twice.
    * - 3
      - The mid-rail nfet gates reach 2.8 to 3.0 V over a bulk at VSS, so a 1.98 V bound on \|Vgb\| in every state can't be met, though the inverted channel shields the oxide.
      - fixed
