@@ -413,10 +413,11 @@ if {[catch {
     # ENABLE COLUMNS
     # Each column is a pfet above an nfet with the drain columns in line, a
     # metal2 drain link on them and a metal2 gate link to their right. Columns 5
-    # and 6 are the hold NOR, one input each, with the series pfet at HOLD in
-    # column 5 and the one at VDD in column 6. Columns 7 and 8 are the pass
-    # pfet's gate control, with XON and XFOLLOW below, next to the boost top
-    # well so that GATE and PASS_GATE stay short. Column 9 holds XCLEAR alone.
+    # and 6 make HOLD. Their pfets are the NOR's pull-up, with the series pfet
+    # at HOLD in column 5 and the one at VDD in column 6, and below them are
+    # XHOLD_ENABLE and XHOLD_RELEASE. Columns 7 and 8 are the pass pfet's gate
+    # control, with XON and XFOLLOW below, next to the boost top well so that
+    # GATE and PASS_GATE stay short. Column 9 holds XCLEAR alone.
 
     set pitch 1.5
     set band_x [+ [dict get $delay_shape width] 1.55]
@@ -427,8 +428,8 @@ if {[catch {
         {XSHORT_P inverter_p XSHORT_N inverter_n}
         {XSLOW_P delay_p XSLOW_N delay_n}
         {XLATE_P late_p XLATE_N late_n}
-        {XHOLD_PB hold_p XHOLD_NA hold_n}
-        {XHOLD_PA hold_p XHOLD_NB hold_n}
+        {XHOLD_PB hold_p XHOLD_ENABLE hold_enable}
+        {XHOLD_PA hold_p XHOLD_RELEASE hold_release}
         {XOFF_ENABLE pass_off XON pass_on}
         {XOFF_LATE pass_off XFOLLOW pass_track}
         {{} {} XCLEAR bottom_clear}
@@ -446,8 +447,16 @@ if {[catch {
         lappend nfets [devices::nfet $nfet_name [+ $x $drain_offset] $nfet_bottom \
             -w $flip_switch(${nfet_key}_width_um) -l $length -botc 0]
     }
-    set inverter_ring [devices::ptap_ring "" \
-        [expand [union_box $nfets] 0.35 0.79 0.75 0.35] 0.0]
+
+    # The band is at least as tall as one of XHOLD's fingers drawn as a band
+    # nfet. The supply ring above it then clears the boost top well and the
+    # upper track, which the VDD bar crosses.
+    set hold_finger [/ $flip_switch(bottom_hold_width_um) $flip_switch(bottom_hold_fingers)]
+    set band_top [+ $nfet_bottom [dict get [devices::mos_shape nfet -w $hold_finger \
+        -l $length -botc 0] height]]
+    lassign [union_box $nfets] nfets_x0 nfets_y0 nfets_x1 nfets_y1
+    set inverter_ring [devices::ptap_ring "" [expand [list $nfets_x0 $nfets_y0 $nfets_x1 \
+        [max $nfets_y1 $band_top]] 0.35 0.79 0.75 0.35] 0.0]
 
     set pfet_bottom [+ [lindex [dict get $inverter_ring outer] 3] 0.3 \
         $devices::well_surround $devices::tap_width 0.35]
@@ -472,10 +481,10 @@ if {[catch {
         riser [column_x $nfet 1] [+ [column_bottom $nfet 1] 0.1] [ring_y $inverter_ring bottom]
     }
     lassign [lrange $pfets 5 8] hold_pb hold_pa off_enable off_late
-    lassign [lrange $nfets 5 9] hold_na hold_nb pass_on follow clear
+    lassign [lrange $nfets 5 9] hold_enable hold_release pass_on follow clear
     riser [column_x $off_enable 0] [- [column_top $off_enable 0] 0.1] [ring_y $supply_ring top]
     riser [column_x $hold_pa 0] [- [column_top $hold_pa 0] 0.1] [ring_y $supply_ring top]
-    foreach nfet [list $hold_na $hold_nb $clear] {
+    foreach nfet [list $hold_release $clear] {
         riser [column_x $nfet 1] [+ [column_bottom $nfet 1] 0.1] [ring_y $inverter_ring bottom]
     }
 
@@ -485,7 +494,7 @@ if {[catch {
         set x [expr {$band_x + $index * $pitch + 1.18}]
         set ends {}
         foreach device [list [lindex $pfets $index] [lindex $nfets $index]] {
-            if {$device eq ""} {
+            if {$device eq "" || $device eq $hold_enable} {
                 continue
             }
             set pad [gate_pad $device]
@@ -540,19 +549,34 @@ if {[catch {
     column_land $pass_on 0 $pass_y
 
     # HOLD_MID joins the right columns of the NOR's pfets in the same way. HOLD
-    # joins XHOLD_NB's left column to column 5's drain link low down, clear of
-    # column 5's gate link.
+    # joins XHOLD_RELEASE's left column to column 5's drain link at its lower
+    # via, which leaves room below for EN.
     set hold_mid_y [- [column_top $hold_pb 1] 0.3]
     column_via $hold_pa 1 $hold_mid_y
     column_via $hold_pb 1 $hold_mid_y
     devices::wire m2 0.3 [list [column_x $hold_pa 1] $hold_mid_y \
         [column_x $hold_pb 1] $hold_mid_y]
 
-    set hold_low_y [+ [column_bottom $hold_na 0] 0.35]
-    column_via $hold_na 0 $hold_low_y
-    column_via $hold_nb 0 $hold_low_y
-    devices::wire m2 0.3 [list [column_x $hold_na 0] $hold_low_y \
-        [column_x $hold_nb 0] $hold_low_y]
+    set hold_low_y [centre_y [column $hold_enable 0]]
+    column_via $hold_release 0 $hold_low_y
+    devices::wire m2 0.3 [list [column_x $hold_enable 0] $hold_low_y \
+        [column_x $hold_release 0] $hold_low_y]
+
+    # XHOLD_ENABLE's source takes EN on metal3 from below the HOLD wire, where
+    # the drain link leaves room for a via2 pad. Column 5's gate link carries
+    # EN_BAR to the pfet, so the nfet's gate pad rises on metal1 above the nfets
+    # and reaches column 4's drain link, which is EN_BAR_LATE.
+    set enable_x [column_x $hold_enable 1]
+    set enable_y [+ [column_bottom $hold_enable 1] 0.27]
+    column_land $hold_enable 1 $enable_y
+    devices::wire m3 $track_width [list $enable_x $enable_y $enable_x $en_y]
+
+    set enable_pad [gate_pad $hold_enable]
+    set late_x [column_x [lindex $nfets 4] 0]
+    set over_y [+ [lindex [dict get $hold_enable bbox] 3] 0.45]
+    devices::wire m1 0.23 [list [centre_x $enable_pad] [centre_y $enable_pad] \
+        [centre_x $enable_pad] $over_y $late_x $over_y]
+    devices::via via $late_x $over_y
 
     # Boost bottom columns reach down to the bottom track
     foreach {device index} [list $pass_on 1 $follow 1 $clear 0] {

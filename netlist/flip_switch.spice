@@ -14,13 +14,16 @@ XSHORT_P EN_BAR_SHORT EN_COPY VDD VDD sky130_fd_pr__pfet_01v8 w=${inverter_p_wid
 XSHORT_N EN_BAR_SHORT EN_COPY VSS VSS sky130_fd_pr__nfet_01v8 w=${inverter_n_width_um} l=${length_um}
 
 * HOLD PULSE
-* HOLD is high from EN rising until EN_SLOW follows it, and stays low at turn-off.
+* XHOLD_ENABLE passes EN straight to HOLD while EN_BAR_LATE is high, so that
+* XHOLD is on before XPASS opens, and the NOR's pfets finish the rise to VDD.
+* XHOLD_RELEASE is weak, so that HOLD falls slowly once EN_SLOW rises and the
+* boost bottom is let go while the gate finishes charging.
 * EN_SLOW takes the pfet at VDD, so that the middle node sits at HOLD and not
 * above VDD when EN_BAR rises at turn-off.
 XHOLD_PA HOLD_MID EN_SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=${hold_p_width_um} l=${length_um}
 XHOLD_PB HOLD EN_BAR HOLD_MID VDD sky130_fd_pr__pfet_01v8 w=${hold_p_width_um} l=${length_um}
-XHOLD_NA HOLD EN_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=${hold_n_width_um} l=${length_um}
-XHOLD_NB HOLD EN_SLOW VSS VSS sky130_fd_pr__nfet_01v8 w=${hold_n_width_um} l=${length_um}
+XHOLD_ENABLE HOLD EN_BAR_LATE EN VSS sky130_fd_pr__nfet_01v8 w=${hold_enable_width_um} l=${length_um}
+XHOLD_RELEASE HOLD EN_SLOW VSS VSS sky130_fd_pr__nfet_01v8 w=${hold_release_width_um} l=${length_um}
 
 * MAIN SWITCH
 XSWITCH OUT GATE CAP VSS sky130_fd_pr__nfet_01v8 w=${switch_width_um} l=${length_um} nf=${switch_fingers}
