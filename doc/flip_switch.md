@@ -11,9 +11,11 @@ flip_switch connects a mid-rail flipping capacitor (CAP) to an output (OUT) thro
 | EN | input | phase input, active high |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
+EN drives XHOLD's 40 µm gate through XHOLD_ENABLE at every turn-on, besides the logic, and the channel's driver of EN must be sized for that load.
+
 The cell has three voltage domains.
 
-- The logic runs between VSS and VDD. EN_BAR is EN inverted. EN_SLOW follows EN through a weak inverter loaded with a small MiM capacitor (XDELAY), and EN_BAR_LATE is EN_SLOW inverted, 0.4 to 0.8 ns behind EN_BAR. EN_BAR_SHORT is a copy delayed by two plain inverters. HOLD, a NOR of EN_BAR and EN_SLOW, is a pulse from EN rising until EN_SLOW follows it.
+- The logic runs between VSS and VDD. EN_BAR is EN inverted. EN_SLOW follows EN through a weak inverter loaded with a small MiM capacitor (XDELAY), and EN_BAR_LATE is EN_SLOW inverted, 0.4 to 0.8 ns behind EN_BAR. EN_BAR_SHORT is a copy delayed by two plain inverters. HOLD is a pulse from EN rising until EN_SLOW follows it. XHOLD_ENABLE, an nfet with EN_BAR_LATE on its gate, passes EN straight to HOLD, the series pfets of a NOR of EN_BAR and EN_SLOW finish its rise to VDD, and the weak XHOLD_RELEASE pulls it down once EN_SLOW rises.
 - The boost domain floats between BOOST_BOTTOM and BOOST_TOP, the two plates of the boost capacitor XBOOST. When the switch is on, BOOST_BOTTOM follows CAP through XTRACK and BOOST_TOP sits a boost voltage above it.
 - GATE swings from VSS to BOOST_TOP.
 
@@ -23,15 +25,15 @@ XCHARGE and XPASS, the two pfets that touch BOOST_TOP, sit in their own n-well t
 
 ### Off
 
-With EN low, XCLEAR holds BOOST_BOTTOM at VSS and XCHARGE charges BOOST_TOP to VDD, so XBOOST stores VDD. The two series pfets XOFF_ENABLE and XOFF_LATE hold PASS_GATE at VDD, which keeps XPASS off. The stack XCASCODE, XRELEASE and XENGAGE holds GATE at VSS.
+With EN low, XCLEAR holds BOOST_BOTTOM at VSS and XCHARGE charges BOOST_TOP to VDD, so XBOOST stores VDD. XHOLD_ENABLE passes the low EN to HOLD. The two series pfets XOFF_ENABLE and XOFF_LATE hold PASS_GATE at VDD, which keeps XPASS off. The stack XCASCODE, XRELEASE and XENGAGE holds GATE at VSS.
 
 ### Turn-on
 
-1. EN rises. XOFF_ENABLE opens and XON pulls PASS_GATE to BOOST_BOTTOM, which XHOLD, driven by the HOLD pulse, holds at VSS. EN_BAR_SHORT releases the stack.
+1. EN rises and XHOLD_ENABLE passes it to HOLD, so XHOLD holds BOOST_BOTTOM at VSS from the start of the edge. XOFF_ENABLE opens and XON pulls PASS_GATE to BOOST_BOTTOM. EN_BAR_SHORT releases the stack, and once EN_BAR has fallen the NOR's pfets take HOLD to VDD.
 2. XPASS connects BOOST_TOP to GATE. XCHARGE keeps feeding BOOST_TOP from VDD while GATE is low, so most of the gate charge comes from VDD and not from XBOOST.
-3. EN_SLOW rises, HOLD falls and XHOLD lets go of BOOST_BOTTOM. With GATE near VDD, XTRACK pulls BOOST_BOTTOM up to CAP and the whole boost domain rises with it. GATE ends a boost voltage above CAP, and XFOLLOW keeps PASS_GATE on BOOST_BOTTOM so that XPASS never sees more than the boost voltage.
+3. EN_SLOW rises and EN_BAR_LATE falls. XHOLD_RELEASE brings HOLD down over a few hundred picoseconds, and XHOLD lets go of BOOST_BOTTOM as the gate finishes charging. With GATE near VDD, XTRACK pulls BOOST_BOTTOM up to CAP and the whole boost domain rises with it. GATE ends a boost voltage above CAP, and XFOLLOW keeps PASS_GATE on BOOST_BOTTOM so that XPASS never sees more than the boost voltage.
 
-Holding BOOST_BOTTOM at VSS while the gate charges is what keeps it from being dragged below VSS. Without the hold, BOOST_TOP droops as it feeds the gate, and the floating bottom plate follows it down by several hundred millivolts, which overstresses every device with its gate at VDD and its source on BOOST_BOTTOM.
+Holding BOOST_BOTTOM at VSS while the gate charges is what keeps it from being dragged below VSS. Without the hold, BOOST_TOP droops as it feeds the gate, and the floating bottom plate follows it down by several hundred millivolts, which overstresses every device with its gate at VDD and its source on BOOST_BOTTOM. XHOLD must be on before XPASS opens. A NOR alone raises HOLD only after EN_BAR has fallen, and then slowly through its two series pfets, so EN reaches HOLD through XHOLD_ENABLE instead. XHOLD_RELEASE is weak because a hold that ends while the gate still draws its charge lets the bottom plate dip once more.
 
 ### On
 
@@ -39,7 +41,7 @@ GATE sits at CAP plus the boost voltage, which is VDD scaled by the ratio of XBO
 
 ### Turn-off
 
-1. EN falls. XCLEAR pulls BOOST_BOTTOM towards VSS and PASS_GATE follows it through XFOLLOW and XCOUPLE, so XPASS stays on and GATE comes down with BOOST_TOP. Every device of the boost domain keeps the boost voltage or less across it. HOLD stays low, because a strong pull on BOOST_BOTTOM here would leave GATE behind and put the boosted gate across XTRACK and XFOLLOW.
+1. EN falls. XCLEAR pulls BOOST_BOTTOM towards VSS and PASS_GATE follows it through XFOLLOW and XCOUPLE, so XPASS stays on and GATE comes down with BOOST_TOP. Every device of the boost domain keeps the boost voltage or less across it. HOLD stays low, held by XHOLD_RELEASE while EN_SLOW is high and by XHOLD_ENABLE once EN_BAR_LATE has risen. A strong pull on BOOST_BOTTOM here would leave GATE behind and put the boosted gate across XTRACK and XFOLLOW.
 2. EN_BAR_LATE rises 0.4 to 0.8 ns later. XOFF_LATE lifts PASS_GATE to VDD, which turns XPASS off, and the stack pulls GATE to VSS. By then GATE has come down with the boost domain, so XCASCODE holds less than VDD.
 3. XCHARGE recharges BOOST_TOP to VDD.
 
