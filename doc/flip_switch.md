@@ -42,8 +42,10 @@ GATE sits at CAP plus the boost voltage, which is VDD scaled by the ratio of XBO
 ### Turn-off
 
 1. EN falls. XCLEAR pulls BOOST_BOTTOM towards VSS and PASS_GATE follows it through XFOLLOW and XCOUPLE, so XPASS stays on and GATE comes down with BOOST_TOP. Every device of the boost domain keeps the boost voltage or less across it. HOLD stays low, held by XHOLD_RELEASE while EN_SLOW is high and by XHOLD_ENABLE once EN_BAR_LATE has risen. A strong pull on BOOST_BOTTOM here would leave GATE behind and put the boosted gate across XTRACK and XFOLLOW.
-2. EN_BAR_LATE rises 0.4 to 0.8 ns later. XOFF_LATE lifts PASS_GATE to VDD, which turns XPASS off, and the stack pulls GATE to VSS. By then GATE has come down with the boost domain, so XCASCODE holds less than VDD.
+2. EN_BAR_LATE rises 0.4 to 0.8 ns later and the stack pulls GATE to VSS. By then GATE has come down with the boost domain, so XCASCODE holds less than VDD. As soon as GATE starts to fall, XFOLLOW weakens and XOFF_ENABLE and XOFF_LATE, which EN and EN_SLOW have turned on by then, lift PASS_GATE to VDD and turn XPASS off.
 3. XCHARGE recharges BOOST_TOP to VDD.
+
+XPASS must let go of BOOST_TOP early in step 2. While it is on, the stack discharges the boost capacitor along with GATE, and the bottom plate is dragged below VSS against the weak XCLEAR. The two series pfets are therefore stronger than XFOLLOW, which only has to keep PASS_GATE on BOOST_BOTTOM while the switch is on.
 
 The main switch is off only when the stack has pulled GATE down, 0.4 to 1.0 ns after EN falls. The non-overlap time of the channel must cover that lag as well as the sequencer overlap.
 
