@@ -423,9 +423,9 @@ if {[catch {
     set band_x [+ [dict get $delay_shape width] 1.55]
     set nfet_bottom 1.2
     set columns {
-        {XBAR_P inverter_p XBAR_N inverter_n}
-        {XCOPY_P inverter_p XCOPY_N inverter_n}
-        {XSHORT_P inverter_p XSHORT_N inverter_n}
+        {XBAR_P bar_p XBAR_N bar_n}
+        {XCOPY_P copy_p XCOPY_N copy_n}
+        {XSHORT_P short_p XSHORT_N short_n}
         {XSLOW_P delay_p XSLOW_N delay_n}
         {XLATE_P late_p XLATE_N late_n}
         {XHOLD_PB hold_p XHOLD_ENABLE hold_enable}

@@ -1,17 +1,17 @@
 .subckt flip_switch CAP OUT EN VDD VSS
 
 * ENABLE COPIES
-XBAR_P EN_BAR EN VDD VDD sky130_fd_pr__pfet_01v8 w=${inverter_p_width_um} l=${length_um}
-XBAR_N EN_BAR EN VSS VSS sky130_fd_pr__nfet_01v8 w=${inverter_n_width_um} l=${length_um}
+XBAR_P EN_BAR EN VDD VDD sky130_fd_pr__pfet_01v8 w=${bar_p_width_um} l=${length_um}
+XBAR_N EN_BAR EN VSS VSS sky130_fd_pr__nfet_01v8 w=${bar_n_width_um} l=${length_um}
 XSLOW_P EN_SLOW EN_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=${delay_p_width_um} l=${length_um}
 XSLOW_N EN_SLOW EN_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=${delay_n_width_um} l=${length_um}
 XDELAY EN_SLOW VSS sky130_fd_pr__cap_mim_m3_1 w=${delay_cap_side_um} l=${delay_cap_side_um}
 XLATE_P EN_BAR_LATE EN_SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=${late_p_width_um} l=${length_um}
 XLATE_N EN_BAR_LATE EN_SLOW VSS VSS sky130_fd_pr__nfet_01v8 w=${late_n_width_um} l=${length_um}
-XCOPY_P EN_COPY EN_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=${inverter_p_width_um} l=${length_um}
-XCOPY_N EN_COPY EN_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=${inverter_n_width_um} l=${length_um}
-XSHORT_P EN_BAR_SHORT EN_COPY VDD VDD sky130_fd_pr__pfet_01v8 w=${inverter_p_width_um} l=${length_um}
-XSHORT_N EN_BAR_SHORT EN_COPY VSS VSS sky130_fd_pr__nfet_01v8 w=${inverter_n_width_um} l=${length_um}
+XCOPY_P EN_COPY EN_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=${copy_p_width_um} l=${length_um}
+XCOPY_N EN_COPY EN_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=${copy_n_width_um} l=${length_um}
+XSHORT_P EN_BAR_SHORT EN_COPY VDD VDD sky130_fd_pr__pfet_01v8 w=${short_p_width_um} l=${length_um}
+XSHORT_N EN_BAR_SHORT EN_COPY VSS VSS sky130_fd_pr__nfet_01v8 w=${short_n_width_um} l=${length_um}
 
 * HOLD PULSE
 * XHOLD_ENABLE passes EN straight to HOLD while EN_BAR_LATE is high, so that
