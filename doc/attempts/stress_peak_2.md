@@ -23,7 +23,7 @@ This is commit a46ae24.
 DRC, LVS, PEX and LEF passed. The run took 3 min 31 s on 4 cores and 13.6 min of processor time.
 
 - At turn-off BOOST_TOP now follows GATE down by 0.28 V where it fell by 0.40 V, and BOOST_BOTTOM dips to −0.032 V at its lowest (ss_high, −40 C, 1.98 V, the first charge step), where it dipped to −0.127 V. XCLEAR's largest Vgd at turn-off is 2.006 V, down from 2.101 V.
-- The worst peak is now at turn-on. XCASCODE holds 2.041 V from gate to source at 2.37 ns in the second charge step, with its gate at VDD and STACK_UPPER 61 mV below VSS. As the stack lets go, EN_BAR_SHORT's falling edge couples into the stack through XRELEASE and PASS_GATE's falling edge couples into GATE through XPASS, and GATE and STACK_UPPER float below VSS until XPASS conducts.
+- The worst peak is now at turn-on. XCASCODE holds 2.041 V from gate to source at 2.37 ns in the second discharge step, with its gate at VDD and STACK_UPPER 61 mV below VSS. As the stack lets go, EN_BAR_SHORT's falling edge couples into the stack through XRELEASE and PASS_GATE's falling edge couples into GATE through XPASS, and GATE and STACK_UPPER float below VSS until XPASS conducts.
 - Every 1.98 V point is now 2.017 to 2.041 V, and every 1.62 V point is under 1.71 V.
 - Just below come the enable copies' kicks past their rails. EN_BAR_SHORT kicks 56 mV above VDD as EN_COPY rises, which gives XRELEASE a Vgd of 2.038 V (ss_low, −40 C, 1.98 V), and 55 mV below VSS at turn-off. EN_BAR kicks 50 mV above VDD as EN rises, and EN_SLOW 47 mV below VSS as EN_BAR falls.
 
