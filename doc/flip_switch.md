@@ -15,11 +15,15 @@ EN drives XHOLD's 40 µm gate through XHOLD_ENABLE at every turn-on, besides the
 
 The cell has three voltage domains.
 
-- The logic runs between VSS and VDD. EN_BAR is EN inverted. EN_SLOW follows EN through a weak inverter loaded with a small MiM capacitor (XDELAY), and EN_BAR_LATE is EN_SLOW inverted, 0.4 to 0.8 ns behind EN_BAR. EN_BAR_SHORT is a copy delayed by two more inverters, XCOPY and XSHORT. These three inverters are sized against the kicks that an input edge couples onto a held output. XBAR's pfet is three times its nfet, XCOPY is weak so that EN_COPY's edges are slow, and XSHORT is strong so that it holds EN_BAR_SHORT at its rails against those edges and against XRELEASE's gate. HOLD is a pulse from EN rising until EN_SLOW follows it. XHOLD_ENABLE, an nfet with EN_BAR_LATE on its gate, passes EN straight to HOLD, the series pfets of a NOR of EN_BAR and EN_SLOW finish its rise to VDD, and the weak XHOLD_RELEASE pulls it down once EN_SLOW rises.
+- The logic runs between VSS and VDD. EN_BAR is EN inverted by XBAR. EN_SLOW follows EN through a weak inverter loaded with a small MiM capacitor (XDELAY), and EN_BAR_LATE is EN_SLOW inverted, 0.4 to 0.8 ns behind EN_BAR. EN_BAR_SHORT is a copy delayed by two more inverters, XCOPY and XSHORT. HOLD is a pulse from EN rising until EN_SLOW follows it.
 - The boost domain floats between BOOST_BOTTOM and BOOST_TOP, the two plates of the boost capacitor XBOOST. When the switch is on, BOOST_BOTTOM follows CAP through XTRACK and BOOST_TOP sits a boost voltage above it.
 - GATE swings from VSS to BOOST_TOP.
 
 XCHARGE and XPASS, the two pfets that touch BOOST_TOP, sit in their own n-well tied to BOOST_TOP. Every other pfet sits in the VDD well.
+
+HOLD has three drivers. XHOLD_ENABLE, an nfet with EN_BAR_LATE on its gate, passes EN straight to HOLD. The series pfets of a NOR of EN_BAR and EN_SLOW finish its rise to VDD, and the weak XHOLD_RELEASE pulls it down once EN_SLOW rises.
+
+XBAR, XCOPY and XSHORT are sized against the kicks that an input edge couples onto a held output. XBAR's pfet is three times its nfet. XCOPY is weak, so that EN_COPY's edges are slow, and XSHORT is strong, so that it holds EN_BAR_SHORT at its rails against those edges and against XRELEASE's gate.
 
 ## Normal operation
 
