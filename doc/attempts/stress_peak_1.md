@@ -2,7 +2,9 @@
 
 ## What we built
 
-HOLD now follows EN from the start of the edge. XHOLD_ENABLE, a 2 µm nfet with EN_BAR_LATE on its gate, passes EN straight to HOLD, so XHOLD is on before XON pulls PASS_GATE down and XPASS opens. The NOR's two pfets stay and take HOLD from VDD less a threshold up to VDD once EN_BAR falls. The NOR's nfet on EN_BAR is gone, because it would fight XHOLD_ENABLE until EN_BAR fell. Its nfet on EN_SLOW is now XHOLD_RELEASE, 2 µm instead of 8 µm, so that HOLD falls over a few hundred picoseconds and XHOLD lets go of BOOST_BOTTOM while the gate finishes charging. With EN low, XHOLD_ENABLE holds HOLD at EN, that is at VSS. The cell is the same size, 1,429 µm².
+HOLD now follows EN from the start of the edge. XHOLD_ENABLE, a 2 µm nfet with EN_BAR_LATE on its gate, passes EN straight to HOLD, so XHOLD is on by the time XON has pulled PASS_GATE down and XPASS opens. The NOR's two pfets stay and take HOLD from VDD less a threshold up to VDD once EN_BAR falls. The NOR's nfet on EN_BAR is gone, because it would fight XHOLD_ENABLE until EN_BAR fell. Its nfet on EN_SLOW is now XHOLD_RELEASE, 2 µm instead of 8 µm, so that HOLD falls over a few hundred picoseconds and XHOLD lets go of BOOST_BOTTOM while the gate finishes charging. With EN low, XHOLD_ENABLE holds HOLD at EN, that is at VSS.
+
+In the drawing XHOLD_ENABLE takes the place of the NOR's nfet on EN_BAR. EN reaches its source on metal3 from below, and its gate reaches EN_BAR_LATE on metal1 from the neighbouring column. The enable band keeps its height, which the supply ring and the VDD bar above it need, now that its tallest nfets are gone. The cell is the same size, 1,429 µm².
 
 This is commit 0bc0fe1.
 
