@@ -148,7 +148,7 @@ The flip switch departs from the plan in the ways below. The design notes of the
      - The plan's stress bench prints \|Vgb\| of every device. We count it in accumulation only (case 3 of issue 6).
      - The stress row of flip_switch.
    * - Held stress
-     - The stress row counts a voltage that a device holds for 0.5 ns, and the instantaneous peak stands as a stretch row. The held figure is 1.982 V on the extracted cell, so the row stands on the pending list as out of reach after three recorded attempts.
+     - The stress row counts a voltage that a device holds for 0.5 ns, and the stress_peak row counts it at any instant. Both are binding. The held figure is 1.982 V and the peak 2.032 V on the extracted cell, so both rows stand on the pending list as out of reach after three recorded attempts each, and a goal holds each figure at its best value plus 2 mV.
      - The stress and stress_peak rows of flip_switch.
    * - Main switch width
      - 120 µm in 24 fingers instead of the plan's 50 µm, because the boost at 1.62 V is lower than the plan's 1.6 to 1.7 V and the extracted diffusion contacts add about 1.5 Ω per port.
@@ -172,7 +172,7 @@ The changes above had one design review, which took only the plan, the netlist t
      - At every turn-off with CAP at 0.67 VDD or more, XHOLD pulled BOOST_BOTTOM down in about 50 ps while GATE lagged, so XTRACK and XFOLLOW saw 2.06 to 2.17 V for 30 to 50 ps, which the held figure hid.
      - serious
      - Fixed in the circuit. XHOLD now takes a pulse that lasts only from EN rising until EN_SLOW follows it, made by a NOR of EN_BAR and EN_SLOW, so it never pulls BOOST_BOTTOM at turn-off. XCLEAR alone brings the bottom plate down, and GATE follows it through XPASS.
-     - The stress row, and the stress_peak stretch row, whose largest figure now comes from the logic and the HOLD node.
+     - The stress and stress_peak rows. After the three attempts at the peak, BOOST_BOTTOM stays within 31 mV of VSS in every case at every point of the run at commit 67e835e, and the largest peak comes from the stack as it lets go.
    * - R2
      - A stop into idle at the end of a plateau leaves the charge of CS on CP, so one output sits above VDD for microseconds and every off flip switch on it holds 2.17 to 2.29 V.
      - serious

@@ -76,15 +76,15 @@ The cell's rows are in signoff/flip_switch.limits.toml, at the six corners of th
 
 spud.stress reports, for every MOS device, |Vgs|, |Vgd|, |Vds| and the gate-to-bulk voltage in accumulation only, that is an nfet gate below its bulk or a pfet gate above its well. With a channel present the gate oxide sees Vgs and Vgd, not Vgb, so a boosted nfet with its bulk at VSS is judged by its Vgs and Vgd. The stress row counts a voltage only where a device holds it for 0.5 ns, and the stress_peak row counts it at any instant. Both hold the specification's 1.98 V. The bench's enable edges take 0.3 ns, and the output of a CMOS inverter kicks past its rail for about one edge, which only the stress_peak row sees. Figures are printed to the millivolt, because ngspice's relative tolerance of 1e-3 is about 2 mV at 1.98 V.
 
-### Why the stress row is out of reach
+### Why the stress rows are out of reach
 
-The specification's limit of 1.98 V equals the supply at the 1.98 V points. Every node that a device holds at a rail sits beyond that rail by the current pushed into it times the resistance of the device that holds it, and a neighbouring edge or a moving boost plate always pushes some current. Each device whose gate sits at one rail and whose drain or source sits on such a node then holds a little more than 1.98 V for as long as the current flows. On the extracted cell these excursions are 1 to 10 mV and last longer than 0.5 ns, from three sources.
+The specification's limit of 1.98 V equals the supply at the 1.98 V points. Every node that a device holds at a rail sits beyond that rail by the current pushed into it times the resistance of the device that holds it, and a neighbouring edge or a moving boost plate always pushes some current. Each device whose gate sits at one rail and whose drain or source sits on such a node then holds a little more than 1.98 V for as long as the current flows.
 
-- BOOST_BOTTOM dips below VSS while XHOLD holds it and the gate draws its charge through the boost capacitor.
-- HOLD dips below VSS at turn-off, when the falling bottom plate couples through XHOLD's gate.
-- The logic's VDD rises above the port while XCHARGE returns current from BOOST_TOP at turn-on.
+- Held for 0.5 ns, the excursions are a millivolt or two. The figure is 1.982 V at every 1.98 V point, set by XSHORT_N while EN_COPY sits 2 to 3 mV above VDD as the boost domain rises to CAP. Three attempts at the held row, made on the drawing before the hold went to XHOLD_ENABLE, each moved it by a few millivolts and none brought it to 1.980 V.
+- At an instant, each edge inside the cell kicks its neighbours by 15 to 55 mV. The largest is STACK_UPPER, which falls 53 mV below VSS as the stack lets go, and gives XCASCODE a Vgs of 2.032 V at ss_high, −40 C, 1.98 V. The kick on a held node grows with the edge rate of its neighbour and shrinks with the strength of the device that holds it, and widening that device brings more coupling capacitance with it.
+- Three attempts aimed at the peak took it from 2.165 V to 2.032 V. The first gave the boost bottom plate its hold before the pass pfet opens, the second let the pass pfet go early at turn-off, and the third sized the enable inverters against their kicks. None brought any 1.98 V point under 2.015 V.
 
-We made three attempts, each recorded in the row. Each moved the figure by a few millivolts and none brought it to 1.980 V on the extracted netlist at every point. The row stands on the pending list with its best figure.
+Both rows stand on the pending list as out of reach, with their three attempts each. A row that is out of reach fails no run, so a goal holds each figure at its best value plus the solver's 2 mV, 1.984 V for the held figure and 2.034 V for the peak. We tried the held goal once on a copy of commit d95c6bb whose hold NOR had 1 µm pfets instead of 4 µm. Its held figure rose to 2.030 V at ss_low, 125 C, 1.98 V, the goal check failed with `spec.stress: 2.03 (at most 1.984)`, and the run ended SIGNOFF FAIL. The copy was not committed.
 
 ### Solver settings and cost
 
@@ -117,26 +117,27 @@ We compared each row's figure at every point from the two runs' spec/values.csv 
 
 ## Results
 
-The table gives the worst figure of each row over its points, from `signoff run signoff/flip_switch.toml` on the extracted cells (parasitics "rc") at commit 9e0f8ea.
+The table gives the worst figure of each row over its points, from `signoff run signoff/flip_switch.toml` on the extracted cells (parasitics "rc") at commit 67e835e, the drawing of the third attempt at the peak.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| on_resistance | at most 30 Ω | 22.60 Ω | ss_low, 125 C, 1.62 V |
-| stress (held 0.5 ns) | at most 1.98 V | 1.982 V, missed | ss_low, 125 C, 1.98 V |
-| turn_on | at most 3 ns | 2.49 ns | ss_low, −40 C, 1.62 V |
+| on_resistance | at most 30 Ω | 23.08 Ω | ss_low, 125 C, 1.62 V |
+| stress (held 0.5 ns) | at most 1.98 V | 1.982 V, missed | every 1.98 V point |
+| turn_on | at most 3 ns | 2.86 ns | ss_low, −40 C, 1.62 V |
 | off_leakage | at most 1 nA | 0.054 nA | tt, 27 C |
 | area | at most 1,500 µm² | 1,429 µm² | layout |
-| resistance_check | at most 10% | 0.0016% | ss_low, −40 C, 1.62 V |
-| stress_peak (stretch) | at most 1.98 V | 2.165 V, missed | sf_low, −40 C, 1.98 V |
+| resistance_check | at most 10% | 0.0047% | ss_low, −40 C, 1.62 V |
+| stress_peak | at most 1.98 V | 2.032 V, missed | ss_high, −40 C, 1.98 V |
 
-- The stress row is out of reach, as the section on stress explains, and stands on the pending list with its three attempts.
+- Both stress rows are out of reach, as the section on stress explains, and stand on the pending list with their attempts. Their goals passed.
+- turn_on has 0.14 ns left. The hold through XHOLD_ENABLE lets BOOST_BOTTOM go later, which cost 0.37 ns against the drawing before it.
 - The cell is 43.0 × 33.2 µm. The drawn main switch alone, flip_switch_bare, is 126 µm².
-- The whole run took 8 min 20 s on 8 cores, 63 min of processor time in all.
+- The whole run took 2 min 5 s on 8 cores, 14.5 min of processor time in all.
 
 ## Changes to the plan
 
 - **The boost is a fraction of VDD.** The plan asks for a regulated Vgs. We have no reference in the cell, and a regulator would draw current in idle, where the channel may take 1 µA in all. The boost is set by capacitor ratio, and we bound the stress by sequence instead. The boost is referenced to CAP, the gate charges from VDD while the boost bottom is held at VSS, the turn-off takes the whole boost domain down before the stack engages, and the stack itself engages late. At 1.62 V the boost still leaves the resistance well inside its row.
 - **The gate pull-down is a stack of three.** XCASCODE has its gate at VDD as the plan asks. XRELEASE (EN_BAR_SHORT) releases the stack at once when EN rises, and XENGAGE (EN_BAR_LATE) engages it only after the boost domain has come down, so that XCASCODE never sees the full boosted gate.
 - **|Vgb| is counted in accumulation only.** Any boosted nfet with its bulk at VSS has |Vgb| near 3 V when on, so the plan's 1.98 V bound on |Vgb| in every state cannot be met by any boosted switch (the second review of the plan, case 3). |Vgs| and |Vgd| stay bounded at all times.
-- **The stress row counts held voltages.** The row counts a voltage that a device holds for 0.5 ns, and the instantaneous peak stands as a stretch row.
+- **Stress has two rows.** The plan holds every device voltage to 1.98 V. One row counts a voltage that a device holds for 0.5 ns and the other counts it at any instant. Both are binding, and both stand out of reach with their best figures held by goals.
 - **The main switch is 120 µm wide.** The plan's 50 µm needs 1.6 to 1.7 V of gate drive for 16 Ω, which a boost that is a fraction of VDD does not give at 1.62 V, and the extracted diffusion contacts add about 1.5 Ω per port.

@@ -8,7 +8,7 @@ This is commit a46ae24.
 
 ## What we measured
 
-`signoff run signoff/flip_switch.toml -j 4` on the committed attempt, on the extracted cells, gave these figures.
+`signoff run signoff/flip_switch.toml -j 4` on the committed attempt, on the extracted cells, gave these figures. At that commit stress_peak was still a stretch row, and the stress bench capped its step at 100 ps.
 
 | row | limit | worst | where |
 |---|---|---|---|

@@ -20,7 +20,7 @@ This is commit df19f1c.
 
 ## What we measured
 
-`signoff run signoff/flip_switch.toml -j 4` on the committed attempt, on the extracted cells, gave these figures.
+`signoff run signoff/flip_switch.toml -j 4` on the committed attempt, on the extracted cells, gave these figures. At that commit stress_peak was still a stretch row, and the stress bench capped its step at 100 ps.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -54,4 +54,4 @@ The largest excursion past a rail on each node, over the twelve 1.98 V points, m
 
 ## What we learned
 
-Sizing the inverters moved each kick by 5 to 25 mV and the peak by 8 mV. A kick on a held output is set by the input's edge rate and by how the holding device compares with the coupling capacitance, and a wider device brings both together, so sizing cannot remove it. What is left is 15 to 55 mV past a rail on each of several nodes at every 1.98 V point, from edges inside the cell that the bench does not set. None of the three attempts meets 1.980 V at the 1.98 V points, and the peak stays as a stretch row that is not met.
+Sizing the inverters moved each kick by 5 to 25 mV and the peak by 8 mV. A kick on a held output is set by the input's edge rate and by how the holding device compares with the coupling capacitance, and a wider device brings both together, so sizing cannot remove it. What is left is 15 to 55 mV past a rail on each of several nodes at every 1.98 V point, from edges inside the cell that the bench does not set. None of the three attempts meets 1.980 V at the 1.98 V points. The row stands on the pending list as out of reach with the best figure of this attempt.
