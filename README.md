@@ -47,7 +47,7 @@ CI runs `.ci/run`. It installs any missing Debian package and the spud package w
 
 | configuration | block | expected last line |
 |---|---|---|
-| signoff/flip_switch.toml | the flip switch cell and its bare main switch, with the cell's own rows | SIGNOFF OPEN, because the stress row is out of reach and stands on the pending list |
+| signoff/flip_switch.toml | the flip switch cell and its bare main switch, with the cell's own rows | SIGNOFF OPEN, because its two stress rows are out of reach and stand on the pending list |
 | signoff/adiabatic_channel.toml | the channel, against the locked specification, with no layout yet | SIGNOFF OPEN |
 
 The channel's limits in signoff/adiabatic_channel.limits.toml and the load in spec/channel.toml are locked copies, and we never edit them. `signoff run` compares them with their originals in its lock check.
@@ -88,10 +88,15 @@ The folders of parts that are not built yet, such as rules/, xschem/ and verilog
 
 ## CI time
 
-| run | time |
-|---|---|
-| `.ci/run` on a clean clone at commit cff17ba, empty HOME, pinned to 2 cores with `taskset -c 0,1` | 33 min 15 s, of which the flip switch's spec check took 31 min 36 s and the unit tests 81 s |
-| one extracted flip_switch resistance deck, ss_low, −40 C, 1.62 V, one thread | 53 s |
-| one extracted flip_switch stress deck, ss_low, −40 C, 1.98 V, nine turn-ons, one thread | 97 s |
+We ran `.ci/run` on a clean clone at commit 7cbd86c, with an empty HOME, pinned to 2 cores with `taskset -c 0,1`. While it ran, each configuration ran in another clean clone of the same commit, pinned to two other cores, under `/usr/bin/time`. The two deck times come from rerunning two run folders of the sign-off at commit 67e835e, which has the same drawing and benches, on one core. Processor time is user plus system time.
 
-The flip switch runs 49 extracted decks in all (24 resistance, 24 stress and one leakage), about 60 minutes of processor time.
+| run | wall time on 2 cores | processor time |
+|---|---|---|
+| `.ci/run`, all of it | 8 min 0 s | 14.0 min |
+| unit tests within it | 89 s | about 1.5 min, one process |
+| `signoff run signoff/flip_switch.toml` | 6 min 15 s | 12.0 min |
+| `signoff run signoff/adiabatic_channel.toml` | 1 s | under 0.1 min |
+| one extracted flip_switch resistance deck, ss_low, −40 C, 1.62 V, one thread | | 15 s |
+| one extracted flip_switch stress deck, ss_low, −40 C, 1.98 V, nine turn-ons, one thread | | 23 s |
+
+The flip switch runs 49 extracted decks in all (24 resistance, 24 stress and one leakage). The design notes "Flip switch", section "Solver settings and cost", compare the figures before and after the solver settings that brought its sign-off from 70 to 12 to 15 processor minutes.
