@@ -85,6 +85,13 @@ proc column_via {device index y} {
     devices::via via [column_x $device $index] $y
 }
 
+# Two columns of the same side joined on metal2 at one height
+proc column_join {first second index y} {
+    column_via $first $index $y
+    column_via $second $index $y
+    devices::wire m2 0.3 [list [column_x $first $index] $y [column_x $second $index] $y]
+}
+
 proc column_land {device index y} {
     column_via $device $index $y
     devices::via via2 [column_x $device $index] $y
@@ -535,11 +542,7 @@ if {[catch {
 
     # PASS_MID joins XOFF_ENABLE's right column to XOFF_LATE's right column on
     # metal2. The left columns of XOFF_LATE and XFOLLOW are PASS_GATE.
-    set middle_y [- [column_top $off_late 1] 0.3]
-    column_via $off_enable 1 $middle_y
-    column_via $off_late 1 $middle_y
-    devices::wire m2 0.3 [list [column_x $off_enable 1] $middle_y \
-        [column_x $off_late 1] $middle_y]
+    column_join $off_enable $off_late 1 [- [column_top $off_late 1] 0.3]
 
     set pass_x [column_x $off_late 0]
     set pass_via_y [+ [column_bottom $off_late 0] 0.3]
@@ -551,11 +554,7 @@ if {[catch {
     # HOLD_MID joins the right columns of the NOR's pfets in the same way. HOLD
     # joins XHOLD_RELEASE's left column to column 5's drain link at its lower
     # via, which leaves room below for EN.
-    set hold_mid_y [- [column_top $hold_pb 1] 0.3]
-    column_via $hold_pa 1 $hold_mid_y
-    column_via $hold_pb 1 $hold_mid_y
-    devices::wire m2 0.3 [list [column_x $hold_pa 1] $hold_mid_y \
-        [column_x $hold_pb 1] $hold_mid_y]
+    column_join $hold_pa $hold_pb 1 [- [column_top $hold_pb 1] 0.3]
 
     set hold_low_y [centre_y [column $hold_enable 0]]
     column_via $hold_release 0 $hold_low_y
