@@ -181,7 +181,7 @@ The changes above had one design review, which took only the plan, the netlist t
    * - R3
      - The switch takes 0.4 to 1.0 ns to turn off after EN falls, which the plan's non-overlap budget does not count.
      - serious
-     - Not built yet. The non-overlap cell's floor must cover the 1 ns sequencer overlap, the turn-off lag of the flip switch and the hot derating together. The resistance bench does not yet print the turn-off lag.
+     - Not built yet. The non-overlap cell's floor must cover the 1 ns sequencer overlap, the turn-off lag of the flip switch and the hot derating together. The resistance bench prints the lag as turn_off_ns, 0.76 to 1.69 ns on the extracted cell at commit 0ef0d28, longer than the review's schematic figure.
      - The rows of nonoverlap_cell (issue 4), on the pending list.
    * - R4
      - Each on and off cycle takes 0.4 to 0.8 pC from CAP and OUT, mostly a crowbar through XTRACK while XCLEAR pulls the bottom plate down, which costs about 0.01 to 0.025 of Vflip/VDD.

@@ -51,7 +51,7 @@ GATE sits at CAP plus the boost voltage, which is VDD scaled by the ratio of XBO
 
 XPASS must let go of BOOST_TOP early in step 2. While it is on, the stack discharges the boost capacitor along with GATE, and the bottom plate is dragged below VSS against the weak XCLEAR. The two series pfets are therefore stronger than XFOLLOW, which only has to keep PASS_GATE on BOOST_BOTTOM while the switch is on.
 
-The main switch is off only when the stack has pulled GATE down, 0.4 to 1.0 ns after EN falls. The non-overlap time of the channel must cover that lag as well as the sequencer overlap.
+The main switch is off only when the stack has pulled GATE down. The resistance bench prints this lag as turn_off_ns, from EN falling through half VDD to a tenth of the on conductance. On the extracted cell at commit 0ef0d28 it is 0.76 to 1.69 ns over the 24 points. The non-overlap time of the channel must cover that lag as well as the sequencer overlap.
 
 While XCLEAR pulls BOOST_BOTTOM down, XTRACK is still on and a current flows from CAP to VSS. The resistance bench reports the charge that one whole on and off cycle takes from CAP and OUT as use_charge_pc, at two thirds of VDD. It includes the charge that lifts the boost domain to CAP, which every switch bootstrapped from its input pays. The channel's drive bench will show what this costs in Vflip.
 
