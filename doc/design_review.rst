@@ -39,7 +39,7 @@ The design review of the channel plan has seven serious findings in its section 
      - An ``.ic`` on both ends of LS shorts the inductor at the operating point, and without a motional current the load still drifts 2.07% after four periods.
      - serious
      - SPUD solves the motional branch as a phasor and sets LS and CS element initial conditions with ``uic``. The specification adds charge_steady_state beside steady_state.
-     - The steady_state and charge_steady_state rows at all 24 points. Not built yet. They need the drive bench, and the phasor solution comes with the SPUD models (issue 3).
+     - The steady_state and charge_steady_state rows at all 24 points. Not built yet, they need the drive bench. SPUD's start state is built and tested. The tests drive the bare branch in ngspice from it with the ideal waveform and require the state back within 0.5% of its amplitude after two periods in each mode.
    * - S4
      - The boosted gate reaches about 2.8 V, so a pfet on it in the VDD well forward-biases by about 1 V, a single pull-down sees 2.5 to 3.3 V, and a boost referenced to the capacitor side overstresses at the first charge step and at power-up.
      - serious
@@ -89,7 +89,7 @@ The design review of the channel plan has seven serious findings in its section 
      - The published efficiency expression gives 0.805 where the ideal-switch bench gives 0.592, so the error over the expression is about 27%.
      - minor
      - The error is taken over the expression. The stretch row efficiency_vs_equation is expected to stay unmet, and the datasheet explains why.
-     - The stretch row efficiency_vs_equation, which gates nothing, and the SPUD model tests of the published expression (issue 3). Not built yet.
+     - The SPUD model tests hold equations 4 and 33 to hand calculations at one point. SPUD gives 0.8158 for the expression and 0.5961 for its supply-charge efficiency at x = 1, 1.8 V and 12 ns steps, about 27% apart. The stretch row efficiency_vs_equation, which gates nothing, is not measured yet, because it needs the drive bench.
    * - M7
      - ``make yield`` runs 200 samples, which take about 25 minutes on 8 cores and several hours on 2 cores.
      - minor
@@ -186,8 +186,8 @@ The changes above had one design review, which took only the plan, the netlist t
    * - R4
      - Each on and off cycle takes 0.4 to 0.8 pC from CAP and OUT, mostly a crowbar through XTRACK while XCLEAR pulls the bottom plate down, which costs about 0.01 to 0.025 of Vflip/VDD.
      - serious
-     - Kept and measured. The resistance bench prints use_charge_pc. Cutting XTRACK at EN fall needs a boosted control of its own, and we did not try it in this issue. SPUD's supply-charge model must count this charge.
-     - use_charge_pc of the resistance bench. The channel's vflip_ratio and charge_ratio rows, and the SPUD models (issue 3), on the pending list.
+     - Kept and measured. The resistance bench prints use_charge_pc. Cutting XTRACK at EN fall needs a boosted control of its own, and we did not try it in this issue. SPUD's charge balance takes this charge per use through ``spud model --switch-charge``. With the schematic's 0.725 pC at ss_low, −40 C, 1.62 V on capacitors 2 and 3 it lowers Vflip/VDD from 0.6667 to 0.6443 at x = 1.
+     - use_charge_pc of the resistance bench and the switch-charge tests of the SPUD models. The channel's vflip_ratio and charge_ratio rows, on the pending list.
    * - R5
      - If VDD collapses while a flip phase is high, GATE stays boosted with the stack unpowered and devices hold 2.5 to 2.6 V.
      - serious

@@ -1,12 +1,79 @@
 import argparse
+import re
 import sys
 
+from spud.models import ModelError, channel_model, model_lines
+from spud.spec import SpecError, load_channel_sizes, load_channel_spec
 from spud.views import ViewError, write_views
 
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+VALUE_PATTERN = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", re.IGNORECASE)
+
+
+class UsageError(Exception):
+    pass
+
+
+# Numbers as SPICE writes them, 40p or 4e-11, with no unit letters after the scale.
+def spice_value(text):
+    match = VALUE_PATTERN.fullmatch(text.strip())
+    if not match:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number")
+    scale = SCALES[match[2].lower()] if match[2] else 1.0
+    return float(match[1]) * scale
+
+
+# NETLIST
 
 def netlist(arguments):
     for path in write_views(arguments.root, arguments.sizing, arguments.build):
         print(f"wrote {path}")
+
+
+# MODEL
+
+def model(arguments):
+    spec = load_channel_spec(arguments.spec)
+    count = spec.flip_capacitors
+    step_time = arguments.step
+
+    if arguments.x is not None:
+        given = arguments.x
+        capacitances = [value * spec.load.cp_f for value in given]
+    elif arguments.cf is not None:
+        given = arguments.cf
+        capacitances = list(given)
+    else:
+        sizes = load_channel_sizes(arguments.sizing, count)
+        given = capacitances = list(sizes.flip_capacitance_f)
+        if step_time is None:
+            step_time = sizes.step_time_s
+    if len(given) != count:
+        option = "--x" if arguments.x is not None else "--cf"
+        raise UsageError(f"{option} takes {count} values, because {spec.path} gives n = {count}, not {len(given)}")
+    for index, value in enumerate(given, start=1):
+        if value <= 0:
+            raise UsageError(f"flipping capacitor {index} must be positive, not {value:g}")
+    if step_time is None:
+        step_time = load_channel_sizes(arguments.sizing, count).step_time_s
+
+    vdd = arguments.vdd if arguments.vdd is not None else spec.supply_nominal_v
+    result = channel_model(
+        spec,
+        capacitances,
+        vdd,
+        step_time,
+        output_parasitic=arguments.output_parasitic,
+        ground_cap=arguments.ground_cap,
+        switch_charge=arguments.switch_charge[0] if len(arguments.switch_charge) == 1 else arguments.switch_charge,
+    )
+    for line in model_lines(result):
+        print(line)
+
+    if arguments.plot:
+        from spud.plot import plot_staircase
+
+        plot_staircase(result, arguments.plot)
 
 
 def main(argv=None):
@@ -19,10 +86,27 @@ def main(argv=None):
     views.add_argument("--build", default="build")
     views.set_defaults(run=netlist)
 
+    models = commands.add_parser("model", help="print the charge-balance, efficiency, supply-charge and BVD models")
+    models.add_argument("--spec", default="spec/channel.toml")
+    models.add_argument("--sizing", default="design/sizing.toml")
+    ratios = models.add_mutually_exclusive_group()
+    ratios.add_argument("--x", nargs="+", type=spice_value, metavar="X", help="Cf over CP, one per flipping capacitor")
+    ratios.add_argument("--cf", nargs="+", type=spice_value, metavar="C", help="flipping capacitances, such as 40p")
+    models.add_argument("--vdd", type=spice_value, help="supply, the middle of the specified range by default")
+    models.add_argument("--step", type=spice_value, help="time each staircase level is held, such as 12n")
+    models.add_argument("--output-parasitic", type=spice_value, default=0.0, metavar="C",
+                        help="parasitic capacitance from each output to VSS")
+    models.add_argument("--ground-cap", type=spice_value, default=0.0, metavar="C",
+                        help="capacitance added from each output to ground")
+    models.add_argument("--switch-charge", nargs="+", type=spice_value, default=[0.0], metavar="Q",
+                        help="charge a flip switch takes per use, one for all or one per capacitor")
+    models.add_argument("--plot", metavar="FILE.png", help="draw one period of the ideal staircase")
+    models.set_defaults(run=model)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except ViewError as error:
+    except (ViewError, SpecError, ModelError, UsageError) as error:
         print(f"spud: {error}", file=sys.stderr)
         return 1
     return 0

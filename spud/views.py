@@ -1,7 +1,8 @@
 import math
 import string
-import tomllib
 from pathlib import Path
+
+from spud.spec import SpecError, read_toml
 
 
 class ViewError(Exception):
@@ -13,13 +14,9 @@ class ViewError(Exception):
 def load_sizing(path):
     path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise ViewError(f"{path}: cannot read ({error.strerror})")
-    try:
-        tables = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise ViewError(f"{path}: not valid TOML ({error})")
+        tables = read_toml(path)
+    except SpecError as error:
+        raise ViewError(str(error))
     for block, table in tables.items():
         if not isinstance(table, dict):
             raise ViewError(f"{path}: {block} is not a table of sizes")

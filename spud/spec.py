@@ -1,0 +1,107 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class SpecError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Load:
+    r_ohm: float
+    ls_h: float
+    cs_f: float
+    cp_f: float
+
+
+@dataclass(frozen=True)
+class ChannelSpec:
+    path: str
+    frequency_hz: float
+    flip_capacitors: int
+    supply_min_v: float
+    supply_max_v: float
+    load: Load
+
+    @property
+    def supply_nominal_v(self):
+        return (self.supply_min_v + self.supply_max_v) / 2
+
+
+def read_toml(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"{path}: cannot read ({error.strerror})")
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not valid TOML ({error})")
+
+
+def positive(path, tables, table, key):
+    name = f"{table}.{key}"
+    block = tables.get(table)
+    if not isinstance(block, dict):
+        raise SpecError(f"{path}: table [{table}] is missing, so {name} has no value")
+    if key not in block:
+        raise SpecError(f"{path}: {name} is missing")
+    value = block[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpecError(f"{path}: {name} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise SpecError(f"{path}: {name} must be positive, not {value}")
+    return value
+
+
+def load_channel_spec(path="spec/channel.toml"):
+    tables = read_toml(path)
+
+    count = positive(path, tables, "drive", "flip_capacitors")
+    if not isinstance(count, int):
+        raise SpecError(f"{path}: drive.flip_capacitors must be a whole number, not {count}")
+
+    spec = ChannelSpec(
+        path=str(path),
+        frequency_hz=float(positive(path, tables, "drive", "frequency_hz")),
+        flip_capacitors=count,
+        supply_min_v=float(positive(path, tables, "drive", "supply_min_v")),
+        supply_max_v=float(positive(path, tables, "drive", "supply_max_v")),
+        load=Load(
+            r_ohm=float(positive(path, tables, "load", "r_ohm")),
+            ls_h=float(positive(path, tables, "load", "ls_h")),
+            cs_f=float(positive(path, tables, "load", "cs_f")),
+            cp_f=float(positive(path, tables, "load", "cp_f")),
+        ),
+    )
+    if spec.supply_min_v > spec.supply_max_v:
+        raise SpecError(f"{path}: drive.supply_min_v is above drive.supply_max_v")
+    return spec
+
+
+# CHANNEL SIZES
+
+@dataclass(frozen=True)
+class ChannelSizes:
+    flip_capacitance_f: tuple
+    step_time_s: float
+
+
+def load_channel_sizes(path, count):
+    tables = read_toml(path)
+    table = "adiabatic_channel"
+    capacitances = []
+    for index in range(1, count + 1):
+        capacitances.append(positive(path, tables, table, f"flip_capacitor_{index}_pf") * 1e-12)
+    extra = sorted(
+        key for key in tables[table]
+        if key.startswith("flip_capacitor_") and key.endswith("_pf")
+        and key not in {f"flip_capacitor_{index}_pf" for index in range(1, count + 1)}
+    )
+    if extra:
+        raise SpecError(f"{path}: {table}.{extra[0]} has no place, because the specification gives n = {count}")
+    step = positive(path, tables, table, "step_time_ns") * 1e-9
+    return ChannelSizes(flip_capacitance_f=tuple(capacitances), step_time_s=step)

@@ -12,7 +12,7 @@ SPUD keeps the whole design in one sizing file, design/sizing.toml. The netlist 
 - Its runner runs ngspice decks with fixed seeds on a local process pool.
 - Its optimiser sizes the switches, the flipping capacitors and the non-overlap time in stages, from the models up to Monte Carlo on the extracted channel.
 
-The models (issue 3), the runner and the optimiser are not built yet and stand on the pending list.
+The models are built, and `spud model` prints them for the locked load and the sizes in design/sizing.toml, or for `--x` or `--cf` given on the command line. The design notes "SPUD models" in doc/ describe them. The runner and the optimiser are not built yet and stand on the pending list.
 
 The first cell is flip_switch, the bootstrapped nfet_01v8 switch of the mid-rail capacitors. Its design notes, "Flip switch", sit in doc/, and signoff/flip_switch.toml signs it off against its own rows over the six corners of the channel. The channel itself has no netlist, layout or bench yet, so its sign-off stays open with every row on the pending list.
 
