@@ -3,8 +3,8 @@ import re
 import sys
 
 from spud.models import ModelError, channel_model, model_lines
-from spud.spec import SpecError, load_channel_sizes, load_channel_spec
-from spud.views import ViewError, write_views
+from spud.spec import SpecError, flip_capacitances, load_channel_spec, step_time
+from spud.views import ViewError, load_sizing, write_views
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 VALUE_PATTERN = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", re.IGNORECASE)
@@ -35,34 +35,31 @@ def netlist(arguments):
 def model(arguments):
     spec = load_channel_spec(arguments.spec)
     count = spec.flip_capacitors
-    step_time = arguments.step
+
+    # sizing file only where the options leave a gap
+    tables = None
+    if (arguments.x is None and arguments.cf is None) or arguments.step is None:
+        tables = load_sizing(arguments.sizing)
 
     if arguments.x is not None:
-        given = arguments.x
+        option, given = "--x", arguments.x
         capacitances = [value * spec.load.cp_f for value in given]
     elif arguments.cf is not None:
-        given = arguments.cf
+        option, given = "--cf", arguments.cf
         capacitances = list(given)
     else:
-        sizes = load_channel_sizes(arguments.sizing, count)
-        given = capacitances = list(sizes.flip_capacitance_f)
-        if step_time is None:
-            step_time = sizes.step_time_s
-    if len(given) != count:
-        option = "--x" if arguments.x is not None else "--cf"
+        option, given = None, None
+        capacitances = list(flip_capacitances(arguments.sizing, tables, count))
+    if given is not None and len(given) != count:
         raise UsageError(f"{option} takes {count} values, because {spec.path} gives n = {count}, not {len(given)}")
-    for index, value in enumerate(given, start=1):
-        if value <= 0:
-            raise UsageError(f"flipping capacitor {index} must be positive, not {value:g}")
-    if step_time is None:
-        step_time = load_channel_sizes(arguments.sizing, count).step_time_s
+    step = arguments.step if arguments.step is not None else step_time(arguments.sizing, tables)
 
     vdd = arguments.vdd if arguments.vdd is not None else spec.supply_nominal_v
     result = channel_model(
         spec,
         capacitances,
         vdd,
-        step_time,
+        step,
         output_parasitic=arguments.output_parasitic,
         ground_cap=arguments.ground_cap,
         switch_charge=arguments.switch_charge[0] if len(arguments.switch_charge) == 1 else arguments.switch_charge,

@@ -49,7 +49,10 @@ def positive(path, tables, table, key):
         raise SpecError(f"{path}: table [{table}] is missing, so {name} has no value")
     if key not in block:
         raise SpecError(f"{path}: {name} is missing")
-    value = block[key]
+    return positive_value(path, name, block[key])
+
+
+def positive_value(path, name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SpecError(f"{path}: {name} is not a number")
     if not math.isfinite(value) or value <= 0:
@@ -83,25 +86,23 @@ def load_channel_spec(path="spec/channel.toml"):
 
 
 # CHANNEL SIZES
+# These take the tables of design/sizing.toml as spud.views.load_sizing
+# returns them, with every value already checked.
 
-@dataclass(frozen=True)
-class ChannelSizes:
-    flip_capacitance_f: tuple
-    step_time_s: float
+CHANNEL_TABLE = "adiabatic_channel"
 
 
-def load_channel_sizes(path, count):
-    tables = read_toml(path)
-    table = "adiabatic_channel"
-    capacitances = []
-    for index in range(1, count + 1):
-        capacitances.append(positive(path, tables, table, f"flip_capacitor_{index}_pf") * 1e-12)
+def flip_capacitances(path, tables, count):
+    names = [f"flip_capacitor_{index}_pf" for index in range(1, count + 1)]
+    capacitances = tuple(positive(path, tables, CHANNEL_TABLE, name) * 1e-12 for name in names)
     extra = sorted(
-        key for key in tables[table]
-        if key.startswith("flip_capacitor_") and key.endswith("_pf")
-        and key not in {f"flip_capacitor_{index}_pf" for index in range(1, count + 1)}
+        key for key in tables[CHANNEL_TABLE]
+        if key.startswith("flip_capacitor_") and key.endswith("_pf") and key not in names
     )
     if extra:
-        raise SpecError(f"{path}: {table}.{extra[0]} has no place, because the specification gives n = {count}")
-    step = positive(path, tables, table, "step_time_ns") * 1e-9
-    return ChannelSizes(flip_capacitance_f=tuple(capacitances), step_time_s=step)
+        raise SpecError(f"{path}: {CHANNEL_TABLE}.{extra[0]} has no place, because the specification gives n = {count}")
+    return capacitances
+
+
+def step_time(path, tables):
+    return positive(path, tables, CHANNEL_TABLE, "step_time_ns") * 1e-9

@@ -1,8 +1,7 @@
-import math
 import string
 from pathlib import Path
 
-from spud.spec import SpecError, read_toml
+from spud.spec import SpecError, positive_value, read_toml
 
 
 class ViewError(Exception):
@@ -27,10 +26,10 @@ def load_sizing(path):
 
 def check_size(path, block, key, value):
     name = f"{block}.{key}"
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ViewError(f"{path}: {name} is not a number")
-    if not math.isfinite(value) or value <= 0:
-        raise ViewError(f"{path}: {name} must be positive, not {value}")
+    try:
+        positive_value(path, name, value)
+    except SpecError as error:
+        raise ViewError(str(error))
     if (key == "fingers" or key.endswith("_fingers")) and not isinstance(value, int):
         raise ViewError(f"{path}: {name} must be a whole number of fingers")
 

@@ -352,6 +352,16 @@ def test_model_reads_the_sizing_file(capsys, tmp_path):
     assert round(figures(out)["vflip_ratio"], 4) == 0.6774
 
 
+def test_model_needs_no_sizing_file_when_options_give_all(capsys, tmp_path):
+    argv = ["model", "--spec", str(ROOT / "spec/channel.toml"), "--sizing", str(tmp_path / "absent.toml"), "--x", "1", "1", "1", "1"]
+    code, out, err = run(capsys, argv + ["--step", "12n"])
+    assert code == 0, err
+    assert "vflip_ratio = 0.6667" in out.splitlines()
+    code, out, err = run(capsys, argv)
+    assert code != 0
+    assert "absent.toml: cannot read" in err
+
+
 def test_model_reads_the_project_sizing(capsys):
     code, out, err = run(capsys, ["model", "--spec", str(ROOT / "spec/channel.toml"), "--sizing", str(ROOT / "design/sizing.toml")])
     assert code == 0, err

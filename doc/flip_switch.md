@@ -23,7 +23,7 @@ XCHARGE and XPASS, the two pfets that touch BOOST_TOP, sit in their own n-well t
 
 HOLD has three drivers. XHOLD_ENABLE, an nfet with EN_BAR_LATE on its gate, passes EN straight to HOLD. The series pfets of a NOR of EN_BAR and EN_SLOW finish its rise to VDD, and the weak XHOLD_RELEASE pulls it down once EN_SLOW rises.
 
-XBAR, XCOPY and XSHORT are sized to make smaller the kicks that an input edge couples onto a held output. XBAR's pfet is three times its nfet. XCOPY is weak, so that EN_COPY's edges are slow. XSHORT is strong, so that EN_BAR_SHORT moves less past its rails when those edges and XRELEASE's gate couple into it. In the third attempt at the peak this took EN_BAR_SHORT's kicks from 56 to 42 mV above VDD and from 55 to 29 mV below VSS, and they remain.
+XBAR, XCOPY and XSHORT are sized to reduce the kicks that an input edge couples onto a held output. XBAR's pfet is three times its nfet. XCOPY is weak, so that EN_COPY's edges are slow. XSHORT is strong, so that EN_BAR_SHORT moves less past its rails when those edges and XRELEASE's gate couple into it. In the third attempt at the peak, the sizing of the three inverters took EN_BAR_SHORT's kicks from 56 to 42 mV above VDD and from 55 to 29 mV below VSS, and they remain.
 
 ## Normal operation
 

@@ -8,7 +8,7 @@ The models live in the `spud` package.
 
 | module | contents |
 |---|---|
-| spud/spec.py | reads spec/channel.toml and the channel's table of design/sizing.toml |
+| spud/spec.py | reads spec/channel.toml, and takes the channel's sizes from design/sizing.toml |
 | spud/models.py | charge balance, ideal waveforms, BVD start state, efficiency, supply charge |
 | spud/symbolic.py | the same charge balance solved with sympy, for the tests |
 | spud/plot.py | the staircase plot of `spud model --plot` |

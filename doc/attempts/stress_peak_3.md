@@ -2,7 +2,7 @@
 
 ## What we built
 
-The hold of the first attempt and the turn-off of the second stay. The three enable inverters that make EN_BAR, EN_COPY and EN_BAR_SHORT now have sizes of their own, picked to make smaller the kicks that an input edge couples onto a held output.
+The hold of the first attempt and the turn-off of the second stay. The three enable inverters that make EN_BAR, EN_COPY and EN_BAR_SHORT now have sizes of their own, chosen to reduce the kicks that an input edge couples onto a held output.
 
 | inverter | nfet | pfet | before |
 |---|---|---|---|
@@ -54,4 +54,4 @@ The largest excursion past a rail on each node, over the twelve 1.98 V points, m
 
 ## What we learned
 
-Sizing the inverters moved each kick by 5 to 25 mV and the peak by 8 mV. A kick on a held output grows with the input's edge rate and with the coupling capacitance, and shrinks with the strength of the device that holds the output. A wider holding device also brings more coupling capacitance, so in this attempt sizing made the kicks smaller and removed none of them. What is left is 15 to 55 mV past a rail on each of several nodes at every 1.98 V point, from edges inside the cell that the bench does not set. None of the three attempts meets 1.980 V at the 1.98 V points. The row stands on the pending list as out of reach with the best figure of this attempt.
+Sizing the inverters lowered six of the seven kicks in the table above by 4 to 26 mV, left EN_SLOW's at 47 mV, and lowered the peak by 8 mV. A kick on a held output grows with the input's edge rate and with the coupling capacitance, and shrinks with the strength of the device that holds the output. A wider holding device also brings more coupling capacitance, so in this attempt sizing reduced the kicks and removed none of them. What is left is 29 to 53 mV past a rail on each of the seven nodes in the table, from edges inside the cell that the bench does not set. None of the three attempts meets 1.980 V at the 1.98 V points. The row stands on the pending list as out of reach with the best figure of this attempt.
