@@ -29,7 +29,7 @@ The design review of the channel plan has seven serious findings in its section 
      - Class-D ran through the same non-overlap generator, so the no_nonoverlap fault raised both modes and charge_ratio peaked at 0.36 to 0.39, under its 0.45 limit.
      - serious
      - The class-D phases get a 2 ns bench dead time, the patch bypasses only the eight flip-phase delays, and the bench drives the recycling phases with the 1 ns sequencer overlap. If the real design still stays under the limit, the fault stays listed as a miss with its measured figure, and the design is not weakened to catch it.
-     - The no_nonoverlap fault with its one-point charge_ratio row at ff_low, −40 C, 1.98 V. Not built yet. It needs the channel netlist, the drive bench and nonoverlap_cell (issue 4).
+     - The no_nonoverlap fault with its one-point charge_ratio row at ff_low, −40 C, 1.98 V. Not built yet. It needs the channel netlist and the drive bench. nonoverlap_cell, whose delay the patch will bypass, is built and signed off.
    * - S2
      - short_flip_cap merges the top plate of capacitor 2 into VSS, so an ``.ic`` or a probe on that net voids the run or starts it cold.
      - serious
@@ -68,8 +68,8 @@ The design review of the channel plan has seven serious findings in its section 
    * - M2
      - The RC corners move t_nov by −26% and +32%, and the xhigh_po model has no temperature coefficient in ngspice, so silicon at 125 C can be about 20% faster than any simulated t_nov.
      - minor
-     - A nominal t_nov near 2.5 ns, with the hot derating worked by hand in the design notes. Case 2 of issue 6 turns that derating into a row.
-     - The rows of nonoverlap_cell (issue 4). Not built yet.
+     - The cell's delay is set so that the simulated range sits inside 1.5 to 3.5 ns with the hot derating met too. The design notes "Non-overlap cell" work the derating from the card's coefficient. Case 2 of issue 6 turns it into a row.
+     - The rows of nonoverlap_cell in signoff/nonoverlap_cell.toml, which ends SIGNOFF PASS. rising_delay holds the simulated range at all 24 points on the extracted cell, 1.673 ns at ff_low, −40 C, 1.98 V to 3.301 ns at ss_high, −40 C, 1.62 V. tnov_hot_derating holds the derated delay to 1.3 ns, with 1.363 ns at worst. The xhigh_po bench test fails if a kit update applies the coefficient in ngspice.
    * - M3
      - The hold switch sits inside every sharing loop, so the held output dips about 0.24 V below VSS at the first discharge step.
      - minor
@@ -117,9 +117,9 @@ Issue 6 holds three cases from a second reading of the plan, none of them simula
      - The channel stress bench. Not built yet. Its row stands in signoff/pending.
    * - 2
      - The optimiser is rewarded for a short resistor, and a 10-square cell that simulates 1.33 ns at low RC gives about 1.01 ns on silicon at 125 C, which leaves nothing for driver skew after the 1 ns sequencer overlap.
-     - not built yet
+     - fixed in the cell, optimiser not built yet
      - A project row of nonoverlap_cell, also used as a constraint of the optimiser, requires the simulated low-RC t_nov times 0.76 to exceed 1 ns plus the worst gate-driver skew. The factor 0.76 is the card's tc1 of −2.47e-3/K over the 98 K from 27 C to 125 C. With the 0.3 ns skew at the top of what the review saw, the simulated t_nov must reach 1.71 ns, above the 1.5 ns floor of the rising-delay row in issue 4.
-     - The row of nonoverlap_cell (issue 4) and the constraint of the SPUD optimiser. Not built yet. Both stand in signoff/pending. The bench test of the xhigh_po model fails if a kit update adds the coefficient, so that the hand derating is not counted twice.
+     - The row tnov_hot_derating of nonoverlap_cell, at all 24 points. It scales the whole rising delay by 1 − 2.47e-3 × (T − 27 C) above 27 C and needs 1.3 ns, and the extracted cell gives 1.363 ns at worst, at sf_low, 125 C, 1.98 V. The constraint of the SPUD optimiser is not built yet and stands in signoff/pending. The bench test of the xhigh_po model fails if a kit update adds the coefficient, so that the hand derating is not counted twice.
    * - 3
      - The mid-rail nfet gates reach 2.8 to 3.0 V over a bulk at VSS, so a 1.98 V bound on \|Vgb\| in every state can't be met, though the inverted channel shields the oxide.
      - fixed
@@ -181,8 +181,8 @@ The changes above had one design review, which took only the plan, the netlist t
    * - R3
      - The switch takes 0.4 to 1.0 ns to turn off after EN falls, which the plan's non-overlap budget does not count.
      - serious
-     - Not built yet. The non-overlap cell's floor must cover the 1 ns sequencer overlap, the turn-off lag of the flip switch and the hot derating together. The resistance bench prints the lag as turn_off_ns, 0.76 to 1.69 ns on the extracted cell at commit 0ef0d28, longer than the review's schematic figure.
-     - The rows of nonoverlap_cell (issue 4), on the pending list.
+     - Measured and open. The non-overlap time must cover the 1 ns sequencer overlap, the turn-off lag of the flip switch and the hot derating together. The handover bench of flip_switch puts two switches behind their own nonoverlap_cell and finds the previous switch still above a tenth of its conductance when the next one reaches a tenth, at 16 of the 24 points once derated and 13 as simulated. nonoverlap_cell has about 0.2 ns left under its 3.5 ns ceiling at ss_high, so the fix belongs to the flip switch's turn-off.
+     - The handover row of flip_switch, −0.70 ns at worst at ss_low, 125 C, 1.62 V, on the pending list.
    * - R4
      - Each on and off cycle takes 0.4 to 0.8 pC from CAP and OUT, mostly a crowbar through XTRACK while XCLEAR pulls the bottom plate down, which costs about 0.01 to 0.025 of Vflip/VDD.
      - serious

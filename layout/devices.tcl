@@ -24,6 +24,12 @@ namespace eval devices {
     variable tap_metal 0.29
     variable well_surround 0.18
     variable plate_clearance 1.34   ;# other metal3 to the MiM capacitor (capm.11)
+
+    # The kit draws xhigh_po in five widths, each with its own generator
+    variable xhigh_po_widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+
+    # Helpers that the cell scripts import by their short names
+    namespace export centre_x centre_y strap riser
 }
 
 # COORDINATES
@@ -61,6 +67,14 @@ proc devices::grow {rect amount} {
     lassign $rect x0 y0 x1 y1
     return [lmap value [list [- $x0 $amount] [- $y0 $amount] \
         [+ $x1 $amount] [+ $y1 $amount]] {on_grid $value}]
+}
+
+proc devices::centre_x {shape} {
+    return [lindex [centre $shape] 0]
+}
+
+proc devices::centre_y {shape} {
+    return [lindex [centre $shape] 1]
 }
 
 proc devices::shift {rect x y} {
@@ -109,6 +123,15 @@ proc devices::wire {layer width points} {
             [+ [max $y0 $y1] $half]]]
     }
     return $rects
+}
+
+# Minimum-width metal1 along x and along y
+proc devices::strap {y x0 x1} {
+    wire m1 0.23 [list $x0 $y $x1 $y]
+}
+
+proc devices::riser {x y0 y1} {
+    wire m1 0.23 [list $x $y0 $x $y1]
 }
 
 # Magic's label and port are called by their full names. These procedures
@@ -221,6 +244,43 @@ proc devices::place {cell name x y} {
     set origin_x [on_grid [- $x $x0]]
     set origin_y [on_grid [- $y $y0]]
     getcell $cell child 0 0 parent ${origin_x}um ${origin_y}um
+    identify $name
+    select clear
+    return [list $origin_x $origin_y]
+}
+
+# Magic's orientations as getcell names them, each a map from a point in the
+# cell to the same point in the parent before the shift
+proc devices::turn_point {x y turn} {
+    switch -- $turn {
+        0 {return [list $x $y]}
+        90 {return [list $y [- $x]]}
+        180 {return [list [- $x] [- $y]]}
+        270 {return [list [- $y] $x]}
+        h {return [list [- $x] $y]}
+        v {return [list $x [- $y]]}
+        default {error "no orientation named $turn, only 0 90 180 270 h v"}
+    }
+}
+
+proc devices::turn_rect {rect turn} {
+    lassign $rect x0 y0 x1 y1
+    lassign [turn_point $x0 $y0 $turn] ax ay
+    lassign [turn_point $x1 $y1 $turn] bx by
+    return [lmap value [list [min $ax $bx] [min $ay $by] [max $ax $bx] [max $ay $by]] \
+        {on_grid $value}]
+}
+
+# Like place, for a cell in one of Magic's orientations. The lower left
+# corner of the turned box goes to x y.
+proc devices::place_turned {cell name x y turn} {
+    if {$turn eq "0"} {
+        return [place $cell $name $x $y]
+    }
+    lassign [turn_rect [cell_box $cell] $turn] x0 y0
+    set origin_x [on_grid [- $x $x0]]
+    set origin_y [on_grid [- $y $y0]]
+    getcell $cell $turn child 0 0 parent ${origin_x}um ${origin_y}um
     identify $name
     select clear
     return [list $origin_x $origin_y]
@@ -500,6 +560,70 @@ proc devices::mimcap_shape {args} {
         capacitor [shift $capacitor [- $x0] [- $y0]]]
 }
 
+# RESISTORS
+# Write the GDS before running drc_errors. After Magic's full check the
+# resistor's cell goes out without its URPM implant, and the GDS then reads
+# back as a generic poly resistor.
+
+# -turn takes one of Magic's orientations, so 90 lays the body along x.
+# Options other than -w, -l and -turn go to the generator as they are, for
+# example -guard 0 to leave out its own tap ring.
+proc devices::xhigh_po_cell {name options} {
+    variable xhigh_po_widths
+    set width [dict get $options w]
+    set suffix ""
+    foreach {kit_width kit_suffix} $xhigh_po_widths {
+        if {abs($width - $kit_width) < 0.0005} {
+            set suffix $kit_suffix
+        }
+    }
+    if {$suffix eq ""} {
+        error "$name: xhigh_po comes only [dict keys $xhigh_po_widths] um wide, not $width"
+    }
+    return [generate sky130_fd_pr__res_xhigh_po_$suffix [dict remove $options turn]]
+}
+
+# The ends are the metal1 over each contact, in the cell's own coordinates
+proc devices::xhigh_po_ends {cell turn} {
+    set heads [shapes $cell xpc]
+    set ends {}
+    foreach shape [shapes $cell m1] {
+        foreach head $heads {
+            if {[touch $shape $head]} {
+                lappend ends [turn_rect $shape $turn]
+                break
+            }
+        }
+    }
+    set axis [expr {$turn in {90 270} ? 0 : 1}]
+    return [lsort -real -index $axis $ends]
+}
+
+# Returns the ends, first the left or lower one
+proc devices::xhigh_po {name x y args} {
+    set options [options $args {w 0.35 l 0.5 turn 0}]
+    set turn [dict get $options turn]
+    set cell [xhigh_po_cell $name $options]
+    lassign [place_turned $cell $name $x $y $turn] origin_x origin_y
+    set result [dict create name $name cell $cell \
+        bbox [shift [turn_rect [cell_box $cell] $turn] $origin_x $origin_y]]
+    dict set result ends [lmap shape [xhigh_po_ends $cell $turn] {
+        shift $shape $origin_x $origin_y
+    }]
+    return $result
+}
+
+# A resistor's size and its ends relative to its lower left corner, before
+# it is placed
+proc devices::xhigh_po_shape {args} {
+    set options [options $args {w 0.35 l 0.5 turn 0}]
+    set turn [dict get $options turn]
+    set cell [xhigh_po_cell xhigh_po $options]
+    lassign [turn_rect [cell_box $cell] $turn] x0 y0 x1 y1
+    return [dict create width [on_grid [- $x1 $x0]] height [on_grid [- $y1 $y0]] \
+        ends [lmap shape [xhigh_po_ends $cell $turn] {shift $shape [- $x0] [- $y0]}]]
+}
+
 # TAP RINGS
 
 # The ring's inner edge lies space um outside the box. Returns its outer and
@@ -557,6 +681,39 @@ proc devices::ntap_ring {net around {space 0.3}} {
     rect nwell $well
     dict set ring well $well
     return $ring
+}
+
+# TAP STRIPS
+
+# A straight tap along x from x0 to x1, centred on y, with the layers of a
+# ring's side. Returns its diffusion and its metal1.
+proc devices::tap_strip {diffusion contact x0 x1 y} {
+    variable tap_width
+    variable tap_contact
+    variable tap_li
+    variable tap_metal
+
+    set half [/ $tap_width 2.0]
+    set middle [list [+ $x0 $half] $y [- $x1 $half] $y]
+    set result [dict create diffusion [rect $diffusion [grow $middle $half]]]
+    foreach {layer width} [list $contact $tap_contact li $tap_li \
+            mcon $tap_contact m1 $tap_metal] {
+        set shape [rect $layer [grow $middle [/ $width 2.0]]]
+    }
+    dict set result metal $shape
+    return $result
+}
+
+proc devices::ptap_strip {x0 x1 y} {
+    return [tap_strip psd psc $x0 $x1 $y]
+}
+
+# The n-well covers the strip
+proc devices::ntap_strip {x0 x1 y} {
+    variable well_surround
+    set strip [tap_strip nsd nsc $x0 $x1 $y]
+    dict set strip well [rect nwell [grow [dict get $strip diffusion] $well_surround]]
+    return $strip
 }
 
 # CHECKS AND VIEWS

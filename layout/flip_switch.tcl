@@ -2,14 +2,6 @@ namespace path {::tcl::mathop ::tcl::mathfunc}
 
 # DRAWING HELPERS
 
-proc centre_x {shape} {
-    return [lindex [devices::centre $shape] 0]
-}
-
-proc centre_y {shape} {
-    return [lindex [devices::centre $shape] 1]
-}
-
 proc column {device index} {
     return [lindex [dict get $device columns] $index]
 }
@@ -53,14 +45,6 @@ proc ring_x {ring side} {
 
 proc ring_y {ring side} {
     return [centre_y [dict get $ring $side]]
-}
-
-proc strap {y x0 x1} {
-    devices::wire m1 0.23 [list $x0 $y $x1 $y]
-}
-
-proc riser {x y0 y1} {
-    devices::wire m1 0.23 [list $x $y0 $x $y1]
 }
 
 proc link {x y0 y1} {
@@ -380,6 +364,7 @@ proc column_span {device index y0 y1} {
 if {[catch {
     source layout/devices.tcl
     source build/layout/flip_switch_sizes.tcl
+    namespace import devices::centre_x devices::centre_y devices::strap devices::riser
     devices::start flip_switch
 
     set length $flip_switch(length_um)

@@ -139,6 +139,55 @@ def test_stress_without_inner_nodes_fails(bench):
     assert "stress_max_v" not in read_figures(post.stdout)
 
 
+# HANDOVER
+# The stand-in switch's gate follows EN through 0.2 ns. It falls to a tenth
+# 0.2 ln 10 = 0.4605 ns after EN falls and rises to a tenth 0.2 ln(1/0.9) =
+# 0.0211 ns after EN rises. B's phase rises 1 ns before A's falls, so the gap
+# is the stand-in delay t - 1 - 0.4605 + 0.0211 ns.
+
+HANDOVER = BENCHES / "flip_switch_handover.sp"
+HANDOVER_CASES = CASES.parent / "handover"
+
+
+def handover_gap_ns(delay_ns):
+    return delay_ns - 1 - 0.2 * math.log(10) + 0.2 * math.log(1 / 0.9)
+
+
+def test_handover_by_hand(tmp_path):
+    run = run_bench(HANDOVER, HANDOVER_CASES / "clear.spice", tmp_path)
+    assert not run.errors, run.errors
+
+    assert run.figures["turn_off_ns"] == pytest.approx(0.2 * math.log(10), abs=0.005)
+    assert run.figures["turn_on_ns"] == pytest.approx(1.5 + 0.2 * math.log(1 / 0.9), abs=0.005)
+    assert run.figures["handover_gap_ns"] == pytest.approx(handover_gap_ns(1.5), abs=0.005)
+    assert run.figures["hot_handover_gap_ns"] == pytest.approx(run.figures["handover_gap_ns"], abs=1e-6)
+
+
+def test_handover_just_past_the_limit(tmp_path):
+    run = run_bench(HANDOVER, HANDOVER_CASES / "overlap.spice", tmp_path)
+    assert not run.errors, run.errors
+
+    # a 1.4 ns delay leaves -0.039 ns against the 0 ns floor
+    assert run.figures["handover_gap_ns"] == pytest.approx(handover_gap_ns(1.4), abs=0.005)
+    assert run.figures["hot_handover_gap_ns"] < 0
+
+
+def test_handover_derates_the_delay_when_hot(tmp_path):
+    run = run_bench(HANDOVER, HANDOVER_CASES / "clear.spice", tmp_path, temp=125)
+    assert not run.errors, run.errors
+
+    # silicon at 125 C takes 1 - 0.75794 of the 1.5 ns delay away
+    hot = handover_gap_ns(1.5) - (1 - 0.75794) * 1.5
+    assert run.figures["hot_handover_gap_ns"] == pytest.approx(hot, abs=0.005)
+    assert run.figures["hot_handover_gap_ns"] < 0 < run.figures["handover_gap_ns"]
+
+
+def test_handover_without_conduction_fails(tmp_path):
+    run = run_bench(HANDOVER, HANDOVER_CASES / "never_on.spice", tmp_path)
+    assert run.errors
+    assert "hot_handover_gap_ns" not in run.figures
+
+
 # KIT MODELS
 
 def test_xhigh_po_model_ignores_temperature(tmp_path):

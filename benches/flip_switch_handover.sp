@@ -1,0 +1,67 @@
+Handover between two flip switches, each behind its own non-overlap cell
+* Phase A rises at 1 ns and falls at 13 ns. Phase B rises at 12 ns, the 1 ns
+* overlap that the sequencer allows. Both switches hold CAP at 0.85 VDD with
+* OUT 10 mV below, where the schematic turned off slowest and on fastest.
+
+.param step=0.01                     $ volts across each switch
+
+* SUPPLY AND PHASES
+VSUPPLY vdd 0 {vdd}
+VA in_a 0 pwl(0 0 0.95n 0 1.05n {vdd} 12.95n {vdd} 13.05n 0)
+VB in_b 0 pwl(0 0 11.95n 0 12.05n {vdd})
+
+* PHASE A, TURNING OFF
+XCELL_A in_a en_a vdd 0 nonoverlap_cell
+VCAP_A cap_a 0 {0.85*vdd}
+VOUT_A out_a 0 {0.85*vdd-step}
+XSWITCH_A cap_a out_a en_a vdd 0 flip_switch
+
+* PHASE B, TURNING ON
+XCELL_B in_b en_b vdd 0 nonoverlap_cell
+VCAP_B cap_b 0 {0.85*vdd}
+VOUT_B out_b 0 {0.85*vdd-step}
+XSWITCH_B cap_b out_b en_b vdd 0 flip_switch
+
+* Temperature derating of xhigh_po, as in the non-overlap delay deck
+BHOT hot 0 V = min(1, 1 - 2.47e-3*(temper - 27))
+RHOT hot 0 1meg
+
+* SOLVER
+* Steps follow the edges, as in the other flip switch benches.
+.option klu trtol=1
+
+.control
+set num_threads=1
+tran 20p 26n
+let half = 0.5*v(vdd)
+meas tran factor find v(hot) at=1n
+
+* A OFF
+* A is off once its conductance falls to a tenth of its value just before B
+* rises, and B is on once it reaches a tenth of its value at the end.
+let conductance_a = abs(i(vout_a))/0.01
+meas tran a_value find conductance_a at=11.9n
+let a_tenth = 0.1*a_value
+meas tran a_off when conductance_a=a_tenth fall=last
+
+* B ON
+let conductance_b = abs(i(vout_b))/0.01
+meas tran b_value find conductance_b at=25.9n
+let b_tenth = 0.1*b_value
+meas tran b_on when conductance_b=b_tenth rise=1 from=12n
+
+* GAP, WITH B'S DELAY DERATED
+meas tran a_fall when v(in_a)=half fall=1
+meas tran b_rise when v(in_b)=half rise=1
+meas tran b_delayed when v(en_b)=half rise=1
+let delay_b = b_delayed - b_rise
+let turn_off_ns = (a_off - a_fall)*1e9
+let turn_on_ns = (b_on - b_rise)*1e9
+let handover_gap_ns = (b_on - a_off)*1e9
+let hot_handover_gap_ns = (b_on - a_off - (1 - factor)*delay_b)*1e9
+echo "turn_off_ns = $&turn_off_ns"
+echo "turn_on_ns = $&turn_on_ns"
+echo "handover_gap_ns = $&handover_gap_ns"
+echo "hot_handover_gap_ns = $&hot_handover_gap_ns"
+.endc
+.end

@@ -1,0 +1,6 @@
+.subckt nonoverlap_cell IN OUT VDD VSS
+* 10.5 nA with IN high and 3 nA with IN low
+BLEAK VDD VSS I = 3n + 7.5n*V(IN)/V(VDD)
+ROUT OUT VSS 1meg
+RIN IN VSS 1g
+.ends

@@ -14,7 +14,12 @@ SPUD keeps the whole design in one sizing file, design/sizing.toml. The netlist 
 
 The models are built, and `spud model` prints them for the locked load and the sizes in design/sizing.toml, or for `--x` or `--cf` given on the command line. The design notes "SPUD models" in doc/ describe them. The runner and the optimiser are not built yet and stand on the pending list.
 
-The first cell is flip_switch, the bootstrapped nfet_01v8 switch of the mid-rail capacitors. Its design notes, "Flip switch", sit in doc/, and signoff/flip_switch.toml signs it off against its own rows over the six corners of the channel. The channel itself has no netlist, layout or bench yet, so its sign-off stays open with every row on the pending list.
+Two cells are drawn. Each has its design notes in doc/ and a configuration that signs it off against its own rows over the six corners of the channel.
+
+- flip_switch is the bootstrapped nfet_01v8 switch of the mid-rail capacitors, with the design notes "Flip switch".
+- nonoverlap_cell delays each rising phase edge and passes each falling one, with the design notes "Non-overlap cell". The channel uses twelve.
+
+The channel itself has no netlist, layout or bench yet, so its sign-off stays open with every row on the pending list.
 
 ## Tools
 
@@ -41,13 +46,14 @@ make test
 | `signoff` | runs `signoff run` on every configuration |
 | `test` | runs the unit tests |
 
-CI runs `.ci/run`. It installs any missing Debian package and the spud package with its test extra (`pip install -e '.[test]'`), runs `make test` and then `make`, and prints the pending list. It fails unless signoff/flip_switch.toml and signoff/adiabatic_channel.toml both end `SIGNOFF OPEN`, with every open item on the pending list. Any further configuration must end `SIGNOFF PASS`. The script works with an empty HOME.
+CI runs `.ci/run`. It installs any missing Debian package and the spud package with its test extra (`pip install -e '.[test]'`), runs `make test` and then `make`, and prints the pending list. It fails unless signoff/flip_switch.toml and signoff/adiabatic_channel.toml both end `SIGNOFF OPEN`, with every open item on the pending list. Any further configuration, signoff/nonoverlap_cell.toml among them, must end `SIGNOFF PASS`. The script works with an empty HOME.
 
 ## Sign-off configurations
 
 | configuration | block | expected last line |
 |---|---|---|
-| signoff/flip_switch.toml | the flip switch cell and its bare main switch, with the cell's own rows | SIGNOFF OPEN, because its two stress rows are out of reach and stand on the pending list |
+| signoff/flip_switch.toml | the flip switch cell and its bare main switch, with the cell's own rows and its handover behind nonoverlap_cell | SIGNOFF OPEN, because its two stress rows are out of reach and its handover row is unmet, and all three stand on the pending list |
+| signoff/nonoverlap_cell.toml | the non-overlap cell, loaded by the flip switch, with the cell's own rows | SIGNOFF PASS |
 | signoff/adiabatic_channel.toml | the channel, against the locked specification, with no layout yet | SIGNOFF OPEN |
 
 The channel's limits in signoff/adiabatic_channel.limits.toml and the load in spec/channel.toml are locked copies, and we never edit them. `signoff run` compares them with their originals in its lock check.

@@ -51,7 +51,7 @@ GATE sits at CAP plus the boost voltage, which is VDD scaled by the ratio of XBO
 
 XPASS must let go of BOOST_TOP early in step 2. While it is on, the stack discharges the boost capacitor along with GATE, and the bottom plate is dragged below VSS against the weak XCLEAR. The two series pfets are therefore stronger than XFOLLOW, which only has to keep PASS_GATE on BOOST_BOTTOM while the switch is on.
 
-The main switch is off only when the stack has pulled GATE down. The resistance bench prints this lag as turn_off_ns, from EN falling through half VDD to a tenth of the on conductance. On the extracted cell at commit 0ef0d28 it is 0.76 to 1.69 ns over the 24 points. The non-overlap time of the channel must cover that lag as well as the sequencer overlap.
+The main switch is off only when the stack has pulled GATE down. The resistance bench prints this lag as turn_off_ns, from EN falling through half VDD to a tenth of the on conductance. On the extracted cell at commit 0ef0d28 it is 0.76 to 1.69 ns over the 24 points. The non-overlap time of the channel must cover that lag as well as the sequencer overlap, and the handover bench below shows that nonoverlap_cell does not.
 
 While XCLEAR pulls BOOST_BOTTOM down, XTRACK is still on and a current flows from CAP to VSS. The resistance bench reports the charge that one whole on and off cycle takes from CAP and OUT as use_charge_pc, at two thirds of VDD. It includes the charge that lifts the boost domain to CAP, which every switch bootstrapped from its input pays. The channel's drive bench will show what this costs in Vflip.
 
@@ -71,6 +71,7 @@ The cell's rows are in signoff/flip_switch.limits.toml, at the six corners of th
 - The resistance bench holds CAP at 0.15, 0.3, 0.5, 0.7 and 0.85 VDD with OUT 10 mV below, turns the switch on for 8 ns, and takes the resistance 7.5 ns after EN rises. It prints the largest resistance and the slowest turn-on, from EN crossing half VDD to 90% of the final conductance. At half VDD it also runs flip_switch_bare with its gate held at the boosted voltage that the cell showed, and prints the difference as ron_check_pct. flip_switch_bare is a second drawn cell that holds only the main switch, drawn by the same procedure with the same contacts, straps and buses, so the check compares like with like after extraction. A bare nfet from the schematic would carry none of the 1.5 Ω per port that the diffusion contacts and buses add, and would differ from the cell by about 20% for that reason alone.
 - The stress bench loads CAP with a 40 pF flipping capacitor and OUT with the load's 40 pF, starts them from the voltages of nine turn-ons (the cold start with CAP at 0 V and OUT at VDD, four charge steps with CAP a third of VDD above OUT, and the four mirrored discharge steps), and runs each for 8 ns on and 4.4 ns off. spud.stress reads the waveforms.
 - The leakage bench holds 1 V across the off switch in both directions at tt and 27 C.
+- The handover bench puts two switches behind their own nonoverlap_cell, with CAP at 0.85 VDD and OUT 10 mV below, where the schematic turned off slowest and on fastest. The next phase rises 1 ns before the previous one falls, as the sequencer allows. The bench prints the gap from the previous switch falling to a tenth of its conductance to the next one reaching a tenth of its own, with the next cell's delay derated for hot silicon as the design notes "Non-overlap cell" describe.
 
 ### How stress is counted
 
@@ -130,6 +131,7 @@ The table gives the worst figure of each row over its points, from `signoff run 
 | stress_peak | at most 1.98 V | 2.032 V, missed | ss_high, −40 C, 1.98 V |
 
 - Both stress rows are out of reach, as the section on stress explains, and stand on the pending list with their attempts. Their goals passed.
+- The handover row came later, with nonoverlap_cell. In the run that added it, `signoff run signoff/flip_switch.toml` on the same drawing, the gap was below 0 at 16 of the 24 points, −0.70 ns at worst at ss_low, 125 C, 1.62 V once derated and −0.19 ns there as simulated. The previous switch took 0.80 to 1.78 ns after its phase fell to drop to a tenth of its conductance. The row stands open on the pending list, and the fix belongs to this cell's turn-off, because nonoverlap_cell has about 0.2 ns left under its ceiling.
 - turn_on has 0.14 ns left. The hold through XHOLD_ENABLE lets BOOST_BOTTOM go later, which cost 0.37 ns against the drawing before it.
 - The cell is 43.0 × 33.2 µm. The drawn main switch alone, flip_switch_bare, is 126 µm².
 - The whole run took 2 min 5 s on 8 cores, 14.5 min of processor time in all.
