@@ -39,7 +39,7 @@ The rising delay must lie between 1.5 and 3.5 ns at all 24 points, and the hot-d
 
 - With a 0.15 µm sense inverter of 1 µm nfet and 2 µm pfet, the gates after SLOW's half point added 0.68 ns at ss_high, −40 C, 1.62 V and −0.12 ns at sf_low, −40 C, 1.98 V on the schematic. The slow edge on SLOW makes the sense stage switch late at low supply. No resistor length then met both the ceiling and the hot floor.
 - We swept the widths and lengths of the two inverters on the schematic at all corners and took, for each set, the resistor length that balanced the rows. A long, pfet-heavy sense inverter gave the most room. Its gate is a large part of C and does not follow the MiM's cap corner, which may be part of the reason.
-- We then set the resistor length on the extracted cell. Extraction adds about 9 fF of wiring on SLOW.
+- We then set the resistor length on the extracted cell. Extraction adds about 9 fF of wiring on SLOW, and at tt and 27 C it takes the rising delay from 1.90 ns on the schematic to 2.30 ns, with R read at IN within 0.7% of the schematic's.
 - The plan expected about 15 squares. Its estimate had no gate of this size on SLOW, and 8 squares give 2.30 ns at tt and 27 C.
 
 The cell meets every row with about 6% to spare on the ceiling and 5% on the hot floor, in the sign-off run of this change.
@@ -111,4 +111,4 @@ The script writes the GDS before it runs Magic's full DRC. After that check, Mag
 
 ## Cost
 
-The sign-off run of this change took 43 s of wall time with `-j 6` on an otherwise idle machine, about 3.6 processor minutes for its 25 delay and one static deck. One extracted delay deck takes about 7 s on one thread.
+`signoff run signoff/nonoverlap_cell.toml -j 2`, pinned to two cores with taskset, took 76 s of wall time and 2.5 processor minutes for its 25 delay decks, one static deck, drc, lvs and pex. One extracted delay deck took 7.3 s on one thread, at ff_low, 125 C, 1.98 V.
