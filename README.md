@@ -94,15 +94,18 @@ The folders of parts that are not built yet, such as rules/, xschem/ and verilog
 
 ## CI time
 
-We ran `.ci/run` on a clean clone at commit 7cbd86c, with an empty HOME, pinned to 2 cores with `taskset -c 0,1`. While it ran, each configuration ran in another clean clone of the same commit, pinned to two other cores, under `/usr/bin/time`. The two deck times come from rerunning two run folders of the sign-off at commit 67e835e, which has the same drawing and benches, on one core. Processor time is user plus system time.
+We ran `.ci/run` on a clean clone at commit f769755, with an empty HOME, pinned to 2 cores with `taskset -c 0,1`. While it ran, the flip switch and the non-overlap cell each ran in another clean clone of the same commit, pinned to two other cores, under `/usr/bin/time`. The deck times come from rerunning run folders of their sign-offs on one core. Processor time is user plus system time.
 
 | run | wall time on 2 cores | processor time |
 |---|---|---|
-| `.ci/run`, all of it | 8 min 0 s | 14.0 min |
-| unit tests within it | 89 s | about 1.5 min, one process |
-| `signoff run signoff/flip_switch.toml` | 6 min 15 s | 12.0 min |
+| `.ci/run`, all of it | 17 min 39 s | 31.6 min |
+| unit tests within it | 186 s | about 3.1 min, one process |
+| `signoff run signoff/flip_switch.toml` | 9 min 49 s | 19.5 min |
+| `signoff run signoff/nonoverlap_cell.toml` | 2 min 36 s | 5.1 min |
 | `signoff run signoff/adiabatic_channel.toml` | 1 s | under 0.1 min |
-| one extracted flip_switch resistance deck, ss_low, −40 C, 1.62 V, one thread | | 15 s |
-| one extracted flip_switch stress deck, ss_low, −40 C, 1.98 V, nine turn-ons, one thread | | 23 s |
+| one extracted flip_switch resistance deck, ss_low, −40 C, 1.62 V, one thread, at commit 67e835e | | 15 s |
+| one extracted flip_switch stress deck, ss_low, −40 C, 1.98 V, nine turn-ons, one thread, at commit 67e835e | | 23 s |
+| one extracted flip_switch handover deck, ss_low, 125 C, 1.62 V, one thread | | 14 s |
+| one extracted nonoverlap_cell delay deck, ff_low, 125 C, 1.98 V, one thread | | 7 s |
 
-The flip switch runs 49 extracted decks in all (24 resistance, 24 stress and one leakage). The design notes "Flip switch", section "Solver settings and cost", compare the figures before and after the solver settings that brought its sign-off from 70 to 12 to 15 processor minutes.
+The flip switch runs 73 extracted decks in all (24 resistance, 24 stress, 24 handover and one leakage), and the non-overlap cell 26 (25 delay and one static). The design notes "Flip switch", section "Solver settings and cost", compare the figures before and after the solver settings that brought its sign-off from 70 to 12 to 15 processor minutes, before the handover bench came.
