@@ -22,9 +22,8 @@ VCAP_B cap_b 0 {0.85*vdd}
 VOUT_B out_b 0 {0.85*vdd-step}
 XSWITCH_B cap_b out_b en_b vdd 0 flip_switch
 
-* Temperature derating of xhigh_po, as in the non-overlap delay deck
-BHOT hot 0 V = min(1, 1 - 2.47e-3*(temper - 27))
-RHOT hot 0 1meg
+* TEMPERATURE DERATING OF XHIGH_PO
+.include $ROOT/benches/xhigh_po_derating.spice
 
 * SOLVER
 * Steps follow the edges, as in the other flip switch benches.

@@ -15,11 +15,8 @@ VCAP cap 0 {0.5*vdd}
 VOUT out 0 {0.5*vdd}
 XLOAD cap out en vdd 0 flip_switch
 
-* Temperature derating of xhigh_po
-* The card gives tc1 = -2.47e-3/K, which the model leaves out. The factor is
-* applied above 27 C only, where silicon is faster than the simulation.
-BHOT hot 0 V = min(1, 1 - 2.47e-3*(temper - 27))
-RHOT hot 0 1meg
+* TEMPERATURE DERATING OF XHIGH_PO
+.include $ROOT/benches/xhigh_po_derating.spice
 
 .option klu
 

@@ -82,7 +82,7 @@ spud.stress reports, for every MOS device, |Vgs|, |Vgd|, |Vds| and the gate-to-b
 The specification's limit of 1.98 V equals the supply at the 1.98 V points. Every node that a device holds at a rail sits beyond that rail by the current pushed into it times the resistance of the device that holds it, and a neighbouring edge or a moving boost plate always pushes some current. Each device whose gate sits at one rail and whose drain or source sits on such a node then holds a little more than 1.98 V for as long as the current flows.
 
 - Held for 0.5 ns, the excursions are a millivolt or two. The figure is 1.982 V at every 1.98 V point, set by XSHORT_N while EN_COPY sits 2 to 3 mV above VDD as the boost domain rises to CAP. Three attempts at the held row, made on the drawing before the hold went to XHOLD_ENABLE, each moved it by a few millivolts and none brought it to 1.980 V.
-- At an instant, each edge inside the cell kicks its neighbours by 15 to 55 mV. The largest is STACK_UPPER, which fell 53 mV below VSS in the third attempt as the stack let go, and gives XCASCODE a Vgs of 2.032 V at ss_high, −40 C, 1.98 V. The kick on a held node grows with the edge rate of its neighbour and shrinks with the strength of the device that holds it, and widening that device brings more coupling capacitance with it.
+- At an instant, edges inside the cell kick their neighbours past the rails that hold them, by 29 to 53 mV at the largest on each of the seven nodes that the third attempt tabled. The largest is STACK_UPPER, which fell 53 mV below VSS in the third attempt as the stack let go, and gives XCASCODE a Vgs of 2.032 V at ss_high, −40 C, 1.98 V. The kick on a held node grows with the edge rate of its neighbour and shrinks with the strength of the device that holds it, and widening that device brings more coupling capacitance with it.
 - Three attempts aimed at the peak took it from 2.165 V to 2.032 V. The first gave the boost bottom plate its hold before the pass pfet opens, the second let the pass pfet go early at turn-off, and the third sized the enable inverters against their kicks. None brought any 1.98 V point under 2.015 V, and in the run of the final drawing the lowest 1.98 V point reads 2.016 V.
 
 Both rows stand on the pending list as out of reach, with their three attempts each. A row that is out of reach fails no run, so a goal holds each figure at its best value plus the solver's 2 mV, 1.984 V for the held figure and 2.034 V for the peak. We tried the held goal once on a copy of commit d95c6bb whose hold NOR had 1 µm pfets instead of 4 µm. Its held figure rose to 2.030 V at ss_low, 125 C, 1.98 V, the goal check failed with `spec.stress: 2.03 (at most 1.984)`, and the run ended SIGNOFF FAIL. The copy was not committed.
