@@ -2,12 +2,14 @@ PYTHON ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS = build/netlist/flip_switch.spice build/netlist/flip_switch_bare.spice build/layout/flip_switch_sizes.tcl \
-	build/netlist/nonoverlap_cell.spice build/layout/nonoverlap_cell_sizes.tcl
+	build/netlist/nonoverlap_cell.spice build/layout/nonoverlap_cell_sizes.tcl \
+	build/netlist/adiabatic_channel.spice build/layout/adiabatic_channel_sizes.tcl
+BENCH_INPUTS = build/bench/channel_drive.spice
 FLIP_SWITCH = build/gds/flip_switch.gds build/gds/flip_switch_bare.gds
 NONOVERLAP = build/gds/nonoverlap_cell.gds
 LAYOUTS = $(FLIP_SWITCH) $(NONOVERLAP)
 
-.PHONY: all netlists layouts signoff test clean
+.PHONY: all netlists benches layouts signoff test clean
 
 all: signoff
 
@@ -16,6 +18,13 @@ netlists: $(NETLISTS)
 
 $(NETLISTS) &: design/sizing.toml $(wildcard netlist/*.spice) $(wildcard spud/*.py)
 	$(PYTHON) -m spud netlist
+
+# BENCH INPUTS
+# The drive bench reads the load, its timing and its start state from here.
+benches: $(BENCH_INPUTS)
+
+$(BENCH_INPUTS): spec/channel.toml design/sizing.toml $(wildcard spud/*.py)
+	$(PYTHON) -m spud bench --output $@
 
 # LAYOUTS
 layouts: $(LAYOUTS)
@@ -29,13 +38,13 @@ $(NONOVERLAP): layout/nonoverlap_cell.tcl layout/devices.tcl build/layout/nonove
 # SIGN-OFF
 # flip_switch and the channel end OPEN while their unmet rows stand on the
 # pending list, and .ci/run judges the verdicts.
-signoff: netlists layouts
+signoff: netlists benches layouts
 	signoff run signoff/flip_switch.toml
 	signoff run signoff/nonoverlap_cell.toml
 	signoff run signoff/adiabatic_channel.toml
 
 # TESTS
-test: netlists
+test: netlists benches
 	$(PYTHON) -m pytest -q tests
 
 clean:

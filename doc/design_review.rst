@@ -29,17 +29,17 @@ The design review of the channel plan has seven serious findings in its section 
      - Class-D ran through the same non-overlap generator, so the no_nonoverlap fault raised both modes and charge_ratio peaked at 0.36 to 0.39, under its 0.45 limit.
      - serious
      - The class-D phases get a 2 ns bench dead time, the patch bypasses only the eight flip-phase delays, and the bench drives the recycling phases with the 1 ns sequencer overlap. If the real design still stays under the limit, the fault stays listed as a miss with its measured figure, and the design is not weakened to catch it.
-     - The no_nonoverlap fault with its one-point charge_ratio row at ff_low, −40 C, 1.98 V. Not built yet. It needs the channel netlist and the drive bench. nonoverlap_cell, whose delay the patch will bypass, is built and signed off.
+     - The no_nonoverlap fault in signoff/adiabatic_channel.toml with its row no_nonoverlap_charge_ratio, charge_ratio at ff_low, −40 C, 1.98 V only. On the schematic the clean channel reads 0.387 there and the patched one 0.543, so signoff's fault check passes. tests/test_faults.py checks that the patch still applies and leaves the four bridge cells in place.
    * - S2
      - short_flip_cap merges the top plate of capacitor 2 into VSS, so an ``.ic`` or a probe on that net voids the run or starts it cold.
      - serious
      - The drive bench names only the channel's ports and sets no ``.ic`` inside the channel. The flipping capacitors start from 0 V, and the stress probes move to a bench of their own.
-     - The short_flip_cap fault with its one-point vflip_ratio row at ss_low, −40 C, 1.62 V. Not built yet. It needs the channel layout and the drive bench.
+     - The drive bench benches/adiabatic_channel_drive.sp names only ports and pre-charges the capacitors through the channel's own switches from a bench source. The short_flip_cap fault with its one-point vflip_ratio row at ss_low, −40 C, 1.62 V is not built yet, because it needs the channel layout.
    * - S3
      - An ``.ic`` on both ends of LS shorts the inductor at the operating point, and without a motional current the load still drifts 2.07% after four periods.
      - serious
      - SPUD solves the motional branch as a phasor and sets LS and CS element initial conditions with ``uic``. The specification adds charge_steady_state beside steady_state.
-     - The steady_state and charge_steady_state rows at all 24 points. Not built yet, they need the drive bench. SPUD's start state is built and tested. The tests drive the bare branch in ngspice from it with the ideal waveform and require the state back within 0.5% of its amplitude after two periods in each mode.
+     - The steady_state and charge_steady_state rows at all 24 points, met on the schematic with 0.31% and 0.24% at worst. The drive bench takes the BVD start state from build/bench/channel_drive.spice, which ``spud bench`` writes for the instant each run starts, and tests/test_bench_inputs.py holds that state to the plateau state and to a hand value. The tests of the models drive the bare branch in ngspice from the state with the ideal waveform and require it back within 0.5% of its amplitude after two periods in each mode.
    * - S4
      - The boosted gate reaches about 2.8 V, so a pfet on it in the VDD well forward-biases by about 1 V, a single pull-down sees 2.5 to 3.3 V, and a boost referenced to the capacitor side overstresses at the first charge step and at power-up.
      - serious
@@ -54,7 +54,7 @@ The design review of the channel plan has seven serious findings in its section 
      - A 20 s deck was assumed where stand-ins took 41 to 88 s, and fault rows re-simulated every point of a locked row, which put CI at 66 to 186 minutes against 60.
      - serious
      - Faults name one-point project rows, the corners drop to 24 points, the deck target is 40 s with merged fingers and BVD initial conditions, and the first channel bench measures the real extracted deck time.
-     - The deck-time record of the first channel bench. Not built yet. The extracted bench time of flip_switch and the CI time go into the section "CI time" of the project overview "SPUD and the charge-recycling transducer channel".
+     - The deck-time record in the design notes "Channel", section "Deck time", and the projection in the section "CI time" of the project overview. One schematic drive deck takes 34 processor seconds. With the extracted cells put into the schematic it took 135 s with capacitance only and 500 s with the flip switch's resistance, which does not fit CI on 2 cores and stands on the pending list.
    * - S7
      - A transistor-level NSGA-II search with 50 trials per generation costs about 26 hours per generation on 2 cores.
      - serious
@@ -69,7 +69,7 @@ The design review of the channel plan has seven serious findings in its section 
      - The RC corners move t_nov by −26% and +32%, and the xhigh_po model has no temperature coefficient in ngspice, so silicon at 125 C can be about 20% faster than any simulated t_nov.
      - minor
      - The cell's delay is set so that the simulated range sits inside 1.5 to 3.5 ns with the hot derating met too. The design notes "Non-overlap cell" work the derating from the card's coefficient. Case 2 of issue 6 turns it into a row.
-     - The rows of nonoverlap_cell in signoff/nonoverlap_cell.toml, which ends SIGNOFF PASS. rising_delay holds the simulated range at all 24 points on the extracted cell, 1.673 ns at ff_low, −40 C, 1.98 V to 3.301 ns at ss_high, −40 C, 1.62 V. tnov_hot_derating holds the derated delay to 1.3 ns, with 1.363 ns at worst. The xhigh_po bench test fails if a kit update applies the coefficient in ngspice.
+     - The rows of nonoverlap_cell in signoff/nonoverlap_cell.toml, which ends SIGNOFF PASS. rising_delay holds the simulated range at all 24 points on the extracted cell, 1.692 ns at ff_low, −40 C, 1.98 V to 3.337 ns at ss_high, −40 C, 1.62 V. tnov_hot_derating holds the derated delay to 1.3 ns, with 1.380 ns at worst. The xhigh_po bench test fails if a kit update applies the coefficient in ngspice.
    * - M3
      - The hold switch sits inside every sharing loop, so the held output dips about 0.24 V below VSS at the first discharge step.
      - minor
@@ -79,12 +79,12 @@ The design review of the channel plan has seven serious findings in its section 
      - Drift and model error come out negative, and signoff fails a figure that meets a lone maximum only by being negative.
      - minor
      - The benches print magnitudes, as the row texts of the specification say.
-     - The tests of the drive bench post script. Not built yet.
+     - tests/test_drive.py. Its drift cases hold a rising and a falling value in each of the two figures, and the ideal stand-in checks that both model errors are printed as magnitudes.
    * - M5
      - Sampling Vflip just before the high-side switch turns on read 0.758 at 1 ns overlap, because NH was already on.
      - minor
      - Vflip is sampled at the falling edge of the S1 phase input that ends the rising staircase.
-     - The vflip_ratio measurement of the drive bench and the tests of its post script. Not built yet.
+     - The vflip_ratio measurement of the drive bench. tests/test_drive.py holds the ideal stand-in, whose switches close 2 ns after their phase rises, to the charge balance within 0.02, which a sample taken after PH closes would miss by about 0.3, and checks the worse output in both orders.
    * - M6
      - The published efficiency expression gives 0.805 where the ideal-switch bench gives 0.592, so the error over the expression is about 27%.
      - minor
@@ -181,8 +181,8 @@ The changes above had one design review, which took only the plan, the netlist t
    * - R3
      - The switch takes 0.4 to 1.0 ns to turn off after EN falls, which the plan's non-overlap budget does not count.
      - serious
-     - Measured and open. The non-overlap time must cover the 1 ns sequencer overlap, the turn-off lag of the flip switch and the hot derating together. The handover bench of flip_switch puts two switches behind their own nonoverlap_cell and finds the previous switch still above a tenth of its conductance when the next one reaches a tenth, at 16 of the 24 points once derated and 13 as simulated. nonoverlap_cell has about 0.2 ns left under its 3.5 ns ceiling at ss_high, so the fix belongs to the flip switch's turn-off.
-     - The handover row of flip_switch, −0.70 ns at worst at ss_low, 125 C, 1.62 V, on the pending list.
+     - Measured and open. The non-overlap time must cover the 1 ns sequencer overlap, the turn-off lag of the flip switch and the hot derating together. The handover bench of flip_switch puts two switches behind their own nonoverlap_cell and finds the previous switch still above a tenth of its conductance when the next one reaches a tenth, at 14 of the 24 points once derated and 9 as simulated, since the output pfet of nonoverlap_cell became 0.18 µm long. nonoverlap_cell has about 0.2 ns left under its 3.5 ns ceiling at ss_high, so the fix belongs to the flip switch's turn-off.
+     - The handover row of flip_switch, −0.68 ns at worst at ss_low, 125 C, 1.62 V, on the pending list.
    * - R4
      - Each on and off cycle takes 0.4 to 0.8 pC from CAP and OUT, mostly a crowbar through XTRACK while XCLEAR pulls the bottom plate down, which costs about 0.01 to 0.025 of Vflip/VDD.
      - serious
@@ -218,3 +218,38 @@ The changes above had one design review, which took only the plan, the netlist t
      - minor
      - The design notes give the simulated values and name the runs.
      - The design notes of the flip switch.
+
+Found while building the channel
+--------------------------------
+
+The drive bench found the four cases below on the schematic. The design notes "Channel" give the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 27 23
+
+   * - No.
+     - Finding
+     - Outcome
+     - What we did
+     - Covered by
+   * - C1
+     - A pfet alone on capacitor 1, as the plan allows, has about 1 V of gate drive at 0.67 VDD and 1.62 V, and at ss_low, −40 C it charged the capacitor to 0.11 V of 1.08 V in a step.
+     - fixed
+     - Capacitor 1 takes flip_switch like capacitors 2 and 3. It stays under the cell's 0.85 VDD rule.
+     - The vflip_ratio and steady_state rows of the channel.
+   * - C2
+     - A pfet_01v8 of 0.15 µm leaks 0.18 µA per µm at ff, 125 C, 1.98 V. The off high-side pfet and the non-overlap cells' output pfets took charge_ratio to 0.573 at ff_low, 125 C, 1.98 V.
+     - fixed
+     - The channel's pfets and the output pfet of nonoverlap_cell are 0.18 µm long, and charge_ratio there reads 0.430. The flip switch's own pfets still draw about 3.5 µA each at that point, and its cell is left to its own issue.
+     - The charge_ratio row at its hot points.
+   * - C3
+     - In class-D mode the two sides of a pair do not turn on together at every corner, so the floating load drags an output up to 0.67 V below VSS or 0.46 V above VDD.
+     - open
+     - The high side is sized against the low side at tt. No row covers the excursion.
+     - planned:bench:classd_excursion on the pending list, for the channel stress bench.
+   * - C4
+     - The extracted cells take Vflip/VDD under 0.60 and its drift over 0.5% at ss_low, −40 C, 1.62 V, and make the deck 3.5 to 13 times slower.
+     - open
+     - Measured with a probe. The layout has to win the margin back.
+     - The pending rows of the channel, which stay open until the layout exists.

@@ -169,13 +169,16 @@ if {[catch {
     # PLANS
 
     set sense_length $nonoverlap_cell(sense_length_um)
+    set drive_p_length $nonoverlap_cell(drive_p_length_um)
     set plans [dict create]
-    foreach {name key device_length} [list \
-            XSENSE sense $sense_length XRESTORE restore $length XDRIVE drive $length] {
+    foreach {name key p_length n_length} [list \
+            XSENSE sense $sense_length $sense_length \
+            XRESTORE restore $length $length \
+            XDRIVE drive $drive_p_length $length] {
         dict set plans ${name}_P [bank_plan pfet ${name}_P \
-            $nonoverlap_cell(${key}_p_width_um) $device_length]
+            $nonoverlap_cell(${key}_p_width_um) $p_length]
         dict set plans ${name}_N [bank_plan nfet ${name}_N \
-            $nonoverlap_cell(${key}_n_width_um) $device_length]
+            $nonoverlap_cell(${key}_n_width_um) $n_length]
     }
     foreach {suffix key} {A input B delayed} {
         dict set plans XGATE_P$suffix [bank_plan pfet XGATE_P$suffix \

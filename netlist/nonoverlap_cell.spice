@@ -16,7 +16,7 @@ XGATE_PA OUT_BAR IN VDD VDD sky130_fd_pr__pfet_01v8 w=${gate_input_p_width_um} l
 XGATE_PB OUT_BAR DELAYED VDD VDD sky130_fd_pr__pfet_01v8 w=${gate_delayed_p_width_um} l=${length_um}
 XGATE_NB OUT_BAR DELAYED GATE_MID VSS sky130_fd_pr__nfet_01v8 w=${gate_n_width_um} l=${length_um}
 XGATE_NA GATE_MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=${gate_n_width_um} l=${length_um}
-XDRIVE_P OUT OUT_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=${drive_p_width_um} l=${length_um}
+XDRIVE_P OUT OUT_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=${drive_p_width_um} l=${drive_p_length_um}
 XDRIVE_N OUT OUT_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=${drive_n_width_um} l=${length_um}
 
 .ends

@@ -2,6 +2,7 @@ import argparse
 import re
 import sys
 
+from spud.bench import write_drive_include
 from spud.models import ModelError, channel_model, model_lines
 from spud.spec import SpecError, flip_capacitances, load_channel_spec, step_time
 from spud.views import ViewError, load_sizing, write_views
@@ -28,6 +29,12 @@ def spice_value(text):
 def netlist(arguments):
     for path in write_views(arguments.root, arguments.sizing, arguments.build):
         print(f"wrote {path}")
+
+
+# BENCH PARAMETERS
+
+def bench(arguments):
+    print(f"wrote {write_drive_include(arguments.output, arguments.spec, arguments.sizing)}")
 
 
 # MODEL
@@ -82,6 +89,12 @@ def main(argv=None):
     views.add_argument("--sizing", default="design/sizing.toml")
     views.add_argument("--build", default="build")
     views.set_defaults(run=netlist)
+
+    benches = commands.add_parser("bench", help="write the drive bench's load, timing and start state")
+    benches.add_argument("--spec", default="spec/channel.toml")
+    benches.add_argument("--sizing", default="design/sizing.toml")
+    benches.add_argument("--output", default="build/bench/channel_drive.spice")
+    benches.set_defaults(run=bench)
 
     models = commands.add_parser("model", help="print the charge-balance, efficiency, supply-charge and BVD models")
     models.add_argument("--spec", default="spec/channel.toml")

@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -106,3 +107,40 @@ def flip_capacitances(path, tables, count):
 
 def step_time(path, tables):
     return positive(path, tables, CHANNEL_TABLE, "step_time_ns") * 1e-9
+
+
+# FLIPPING CAPACITOR UNITS
+# Nominal area and perimeter coefficients of sky130_fd_pr__cap_mim_m3_1, from
+# the kit's model card. The corners move them, and the benches take that from
+# the kit.
+MIM_AREA_F_PER_UM2 = 2.0e-15
+MIM_PERIMETER_F_PER_UM = 0.19e-15
+FLIP_CAPACITOR_KEY = re.compile(r"flip_capacitor_(\d+)_pf")
+
+
+def mim_unit_capacitance(side_um):
+    return MIM_AREA_F_PER_UM2 * side_um**2 + MIM_PERIMETER_F_PER_UM * 4 * side_um
+
+
+# capacitor number to its count of whole units
+def flip_capacitor_units(path, tables):
+    block = tables.get(CHANNEL_TABLE, {})
+    side = positive(path, tables, CHANNEL_TABLE, "flip_capacitor_unit_um")
+    unit = mim_unit_capacitance(side)
+    units = {}
+    for key, value in block.items():
+        match = FLIP_CAPACITOR_KEY.fullmatch(key)
+        if not match:
+            continue
+        count = round(value * 1e-12 / unit)
+        if count < 1:
+            raise SpecError(f"{path}: {CHANNEL_TABLE}.{key} is less than half of one {side:g} um unit")
+        units[int(match[1])] = count
+    return units
+
+
+def drawn_flip_capacitances(path, tables, count):
+    flip_capacitances(path, tables, count)
+    units = flip_capacitor_units(path, tables)
+    unit = mim_unit_capacitance(tables[CHANNEL_TABLE]["flip_capacitor_unit_um"])
+    return tuple(units[index] * unit for index in range(1, count + 1))

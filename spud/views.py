@@ -1,7 +1,7 @@
 import string
 from pathlib import Path
 
-from spud.spec import SpecError, positive_value, read_toml
+from spud.spec import CHANNEL_TABLE, SpecError, flip_capacitor_units, positive_value, read_toml
 
 
 class ViewError(Exception):
@@ -87,12 +87,25 @@ def write_views(root=".", sizing="design/sizing.toml", build="build"):
         netlist.parent.mkdir(parents=True, exist_ok=True)
         sizes_tcl.parent.mkdir(parents=True, exist_ok=True)
         source = Path("netlist") / template.name
-        netlist.write_text(render_netlist(template, tables[block], sizing_path, source))
-        sizes_tcl.write_text(render_tcl(block, tables[block], sizing_path))
+        sizes = block_sizes(block, tables, sizing_path)
+        netlist.write_text(render_netlist(template, sizes, sizing_path, source))
+        sizes_tcl.write_text(render_tcl(block, sizes, sizing_path))
         written.append(netlist)
         if sizes_tcl not in written:
             written.append(sizes_tcl)
     return written
+
+
+# The channel also takes the unit count of each flipping capacitor.
+def block_sizes(block, tables, sizing_path):
+    sizes = dict(tables[block])
+    if block == CHANNEL_TABLE:
+        try:
+            units = flip_capacitor_units(sizing_path, tables)
+        except SpecError as error:
+            raise ViewError(str(error))
+        sizes.update({f"flip_capacitor_{index}_units": count for index, count in units.items()})
+    return sizes
 
 
 # A template takes the sizes of the longest table name that starts its own name,

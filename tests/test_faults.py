@@ -1,0 +1,48 @@
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+from bench_runner import ROOT
+
+CONFIGURATIONS = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
+FAULTS = [
+    (config.stem, fault)
+    for config in CONFIGURATIONS
+    for fault in tomllib.loads(config.read_text()).get("fault", [])
+    if "patch" in fault
+]
+
+
+def test_channel_has_its_fault():
+    assert ("adiabatic_channel", "no_nonoverlap") in [(config, fault.get("name")) for config, fault in FAULTS]
+
+
+# A patch that no longer applies would only show in the sign-off run, so try
+# each on a copy of what it patches.
+@pytest.mark.parametrize("config, fault", FAULTS, ids=[f"{config}:{fault.get('name')}" for config, fault in FAULTS])
+def test_fault_patch_applies_to_a_copy(tmp_path, config, fault):
+    patch = ROOT / fault["patch"]
+    text = patch.read_text()
+    assert text.lower().startswith("deliberate test bug"), f"{patch.name} must say first that it is a deliberate test bug"
+
+    touched = [line.split()[1].removeprefix("b/") for line in text.splitlines() if line.startswith("+++ ")]
+    assert touched, f"{patch.name} changes no file"
+    for name in touched:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    for name in touched:
+        assert (tmp_path / name).read_text() != (ROOT / name).read_text()
+
+
+def test_no_nonoverlap_leaves_the_bridge_delays(tmp_path):
+    config, fault = next(item for item in FAULTS if item[1].get("name") == "no_nonoverlap")
+    template = tmp_path / "netlist/adiabatic_channel.spice"
+    template.parent.mkdir()
+    shutil.copy(ROOT / "netlist/adiabatic_channel.spice", template)
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / fault["patch"])], cwd=tmp_path, check=True, capture_output=True)
+    cells = [line.split()[0] for line in template.read_text().splitlines() if line.endswith(" nonoverlap_cell")]
+    assert cells == ["XLATE_PH", "XLATE_PL", "XLATE_NH", "XLATE_NL"]

@@ -19,7 +19,7 @@ Two cells are drawn. Each has its design notes in doc/ and a configuration that 
 - flip_switch is the bootstrapped nfet_01v8 switch of the mid-rail capacitors, with the design notes "Flip switch".
 - nonoverlap_cell delays each rising phase edge and passes each falling one, with the design notes "Non-overlap cell". The channel uses twelve.
 
-The channel itself has no netlist, layout or bench yet, so its sign-off stays open with every row on the pending list.
+The channel, adiabatic_channel, is a sized netlist with the design notes "Channel". It puts the H-bridge, the four flipping capacitors, six flip_switch cells for capacitors 1 to 3, plain nfets for capacitor 4 and twelve nonoverlap_cell cells together. Its drive bench measures every row of the specification that the drive bench carries. The channel has no layout yet, so signoff holds those rows to the schematic and its sign-off stays open.
 
 ## Tools
 
@@ -42,6 +42,7 @@ make test
 |---|---|
 | `all` | the default, which runs `netlists`, `layouts` and `signoff` |
 | `netlists` | writes the sized netlists under build/ |
+| `benches` | writes the drive bench's load, timing and start state under build/bench/ |
 | `layouts` | draws the layouts under build/ with Magic |
 | `signoff` | runs `signoff run` on every configuration |
 | `test` | runs the unit tests |
@@ -54,7 +55,7 @@ CI runs `.ci/run`. It installs any missing Debian package and the spud package w
 |---|---|---|
 | signoff/flip_switch.toml | the flip switch cell and its bare main switch, with the cell's own rows and its handover behind nonoverlap_cell | SIGNOFF OPEN, because its two stress rows are out of reach and its handover row is unmet, and all three stand on the pending list |
 | signoff/nonoverlap_cell.toml | the non-overlap cell, loaded by the flip switch, with the cell's own rows | SIGNOFF PASS |
-| signoff/adiabatic_channel.toml | the channel, against the locked specification, with no layout yet | SIGNOFF OPEN |
+| signoff/adiabatic_channel.toml | the channel against the locked specification, on the schematic until the layout exists, with the no_nonoverlap fault | SIGNOFF OPEN, because every row needs the layout and the idle bench and the model check are still open |
 
 The channel's limits in signoff/adiabatic_channel.limits.toml and the load in spec/channel.toml are locked copies, and we never edit them. `signoff run` compares them with their originals in its lock check.
 
@@ -109,3 +110,16 @@ We ran `.ci/run` on a clean clone at commit f769755, with an empty HOME, pinned 
 | one extracted nonoverlap_cell delay deck, ff_low, 125 C, 1.98 V, one thread | | 7 s |
 
 The flip switch runs 73 extracted decks in all (24 resistance, 24 stress, 24 handover and one leakage), and the non-overlap cell 26 (25 delay and one static). The design notes "Flip switch", section "Solver settings and cost", compare the figures before and after the solver settings that brought its sign-off from 70 to 12 to 15 processor minutes, before the handover bench came.
+
+### The channel's share
+
+The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mismatch samples at ss_low, one at tt and 27 C for the model rows, and one for the no_nonoverlap fault. Until the layout exists they run on the schematic. The design notes "Channel", section "Deck time", give the runs behind the deck times. The extracted ones put the cells' extracted netlists into an earlier state of the schematic and used a truncation tolerance of 1, where the sign-off deck uses 2, which took the schematic deck from 64 to 34 processor seconds.
+
+| channel netlist | one deck, one thread | 66 decks on 2 cores | 66 decks on 8 cores |
+|---|---|---|---|
+| schematic | 34 s | 19 min | 5 min |
+| extracted cells, capacitance only | 135 s | 74 min | 19 min |
+| extracted cells, flip switch with resistance | 500 s | 275 min | 69 min |
+
+- On the schematic, CI fits within 60 minutes on 2 cores, as the run above shows.
+- With either extracted netlist the channel alone would take CI past 60 minutes on 2 cores. This stands on the pending list as planned:run:channel_extracted_deck_time.

@@ -74,22 +74,26 @@ The benches are benches/nonoverlap_cell_delay.sp and benches/nonoverlap_cell_sta
 
 The delay bench reads R and C at IN from two AC points. At 1 MHz the RC branch is a plain capacitor beside the NAND's input capacitance Cg, and at 200 MHz the real and imaginary parts give R and C without Cg. The second point is kept low because the gate resistance in series with Cg adds to the real part as the square of the frequency. A run at 2 GHz on an earlier drawing read R 13% low.
 
-The hand figure is 0.69 RC to SLOW's half point plus four gate delays, which we take as twice the two gates of the falling path. At tt and 27 C the extracted cell gives R = 20.58 kΩ and C = 136.5 fF, so 0.69 RC is 1.94 ns and the hand figure 2.18 ns, against 2.30 ns simulated, 5.4% apart. C holds the 7 × 7 µm MiM, the sense inverter's gate and the wiring on SLOW.
+The hand figure is 0.69 RC to SLOW's half point plus four gate delays, which we take as twice the two gates of the falling path. At tt and 27 C the extracted cell gives R = 20.58 kΩ and C = 136.5 fF, so 0.69 RC is 1.94 ns and the hand figure 2.18 ns, against 2.33 ns simulated, 6.1% apart. C holds the 7 × 7 µm MiM, the sense inverter's gate and the wiring on SLOW.
 
 ### Results
 
-From the sign-off run of this change, `signoff run signoff/nonoverlap_cell.toml`, which ends SIGNOFF PASS.
+From `signoff run signoff/nonoverlap_cell.toml` on the tree of the channel's first commit, which ends SIGNOFF PASS. That change made the output pfet 0.18 µm long, as the next section explains.
 
 | row | worst value | where |
 |---|---|---|
-| rising_delay, smallest | 1.673 ns | ff_low, −40 C, 1.98 V |
-| rising_delay, largest | 3.301 ns | ss_high, −40 C, 1.62 V |
-| falling_delay | 0.167 ns | ss_high, −40 C, 1.62 V |
-| pulse_rejection | 0.11% of VDD | ff_low, 125 C, 1.98 V |
-| static_current | 1.24 nA, IN low | tt, 27 C |
-| area | 210.3 µm² | |
-| tnov_hot_derating | 1.363 ns | sf_low, 125 C, 1.98 V |
-| delay_check | 5.4% | tt, 27 C |
+| rising_delay, smallest | 1.692 ns | ff_low, −40 C, 1.98 V |
+| rising_delay, largest | 3.337 ns | ss_high, −40 C, 1.62 V |
+| falling_delay | 0.171 ns | ss_high, −40 C, 1.62 V |
+| pulse_rejection | 0.084% of VDD | ss_low, 125 C, 1.62 V |
+| static_current | 0.84 nA | tt, 27 C |
+| area | 210.9 µm² | |
+| tnov_hot_derating | 1.380 ns | sf_low, 125 C, 1.98 V |
+| delay_check | 6.1% | tt, 27 C |
+
+### Output pfet length
+
+XDRIVE_P holds OUT low while the phase is low, so it is off with VDD across it for most of a period. At ff, 125 C and 1.98 V a pfet_01v8 of 0.15 µm leaks 0.18 µA per µm, and each cell took 1.5 µA, which the channel's twelve cells add to its supply charge in both drive modes. At 0.18 µm it leaks 1.2 nA per µm. Before that change the cell gave 1.673 to 3.301 ns of rising delay, 1.363 ns derated and 210.3 µm², in the run of the commit that added it.
 
 The bench tests run the two decks on stand-in cells with a known R, C, threshold and output RC. They hold each figure to a hand value and put one stand-in just past each limit. Stand-ins with an output stuck low, or with the RC hidden from IN behind a buffer, must make ngspice fail.
 
@@ -97,7 +101,7 @@ The bench tests run the two decks on stand-in cells with a known R, C, threshold
 
 The non-overlap time only helps if the previous switch is off before the next one conducts. The flip switch's sign-off has a handover bench for that. Two flip switches sit behind their own non-overlap cells, the next phase rises 1 ns before the previous one falls, and the bench prints the gap from the previous switch falling to a tenth of its conductance to the next one reaching a tenth of its own. The row needs a gap of at least 0 after the next cell's delay is derated for hot silicon as above.
 
-The gap is negative at 16 of the 24 points, and 13 of them overlap even as simulated. The worst is −0.70 ns at ss_low, 125 C, 1.62 V once derated, or −0.19 ns as simulated. The previous switch takes 0.80 to 1.78 ns after its phase falls to drop to a tenth of its conductance, while the next one reaches a tenth 0.17 to 0.38 ns after its delayed EN rises. A longer t_nov cannot cover this, because the ceiling at ss_high leaves only about 0.2 ns. The fix belongs to the flip switch's turn-off, and the row stands open on the pending list under flip_switch.
+The gap is negative at 14 of the 24 points, and 9 of them overlap even as simulated. The worst is −0.68 ns at ss_low, 125 C, 1.62 V once derated, or −0.16 ns as simulated, in `signoff run signoff/flip_switch.toml` on the tree of the channel's first commit. The previous switch takes 0.80 to 1.78 ns after its phase falls to drop to a tenth of its conductance, while the next one reaches a tenth 0.17 to 0.38 ns after its delayed EN rises. A longer t_nov cannot cover this, because the ceiling at ss_high leaves only about 0.2 ns. The fix belongs to the flip switch's turn-off, and the row stands open on the pending list under flip_switch.
 
 ## Layout
 

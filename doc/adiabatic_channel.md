@@ -1,0 +1,140 @@
+# Channel
+
+## The design
+
+adiabatic_channel is one differential charge-recycling channel. `spud netlist` writes it from netlist/adiabatic_channel.spice and the `[adiabatic_channel]` table of design/sizing.toml. It has the ports of the plan, and idle is every phase input low.
+
+| port | direction | use |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| OUTP, OUTN | output | transducer terminals |
+| PH, PL, NH, NL | input | H-bridge phases, active high |
+| S1P to S4P, S1N to S4N | input | flip-switch phases, active high |
+
+Every phase input goes through its own nonoverlap_cell, which delays the rising edge and passes the falling one. The parts behind the twelve cells are listed below.
+
+| part | devices | drive from the non-overlap cell |
+|---|---|---|
+| PH, NH | pfet_01v8, 600 µm in 60 fingers, L = 0.18 µm | one inverter, n 20 µm, p 40 µm |
+| PL, NL | nfet_01v8, 200 µm in 20 fingers | two inverters, n 2 and 10 µm, p 4 and 20 µm |
+| flipping capacitors 1 to 4 | 22 MiM units of 30 × 30 µm each, 40.1 pF, bottom plate on VSS | |
+| switches of capacitors 1 to 3 | flip_switch, one to each output | the cell's own EN input |
+| switches of capacitor 4 | nfet_01v8, 50 µm in 5 fingers, one to each output | two inverters, n 1 and 4 µm, p 2 and 8 µm |
+
+- The netlist writer draws each capacitor as the whole number of units nearest to the capacitance that the sizing file states. It takes the kit's nominal MiM coefficients for that, 2.0 fF/µm² and 0.19 fF/µm, so 40 pF becomes 22 units and 40.1 pF. The post script uses the drawn value.
+- Every pfet of the channel is 0.18 µm long, and every nfet 0.15 µm.
+- The channel has no layout yet. Its rows are measured on the schematic, with the schematic netlists of flip_switch and nonoverlap_cell.
+
+## Choices made by measurement
+
+We chose the sizes below with short runs of the drive deck, outside signoff, at the points named.
+
+- **Capacitor 1.** The plan allows a pfet alone, because capacitor 1 stays between 0.67 and 0.83 VDD. With a 100 µm pfet and its well on VDD, the bench at ss_low, −40 C, 1.62 V pre-charged capacitor 1 to 0.11 V instead of 1.08 V, because at 1.08 V the pfet has about 1 V of gate drive and its threshold is raised by the well. The channel reached 0.603 and drifted 3.3% between periods. With flip_switch on capacitor 1 it reached 0.610. Capacitor 1 sits at 0.85 VDD at most, where the flip switch's cascode stays under 1.98 V.
+- **Capacitor 4.** An nfet of 50 µm and one of 100 µm gave the same Vflip/VDD at ss_low, −40 C, 1.62 V, 0.6100 and 0.6100, so capacitor 4 takes 50 µm.
+- **High side width.** The bench's class-D mode turns PH and NL on together. When the pfet is much weaker than the nfet, the nfet pulls its output down first and drags the floating load's other end below VSS, where the off nfet switches start to conduct. With a 100 µm pfet that end reached −0.88 V at tt and class-D charge drifted 3.2% a period. A 500 µm pfet of 0.15 µm brought it to −0.08 V at tt. The final 600 µm pfet of 0.18 µm leaves −0.46 V at tt, and class-D charge drifts 0.1% at most over the 24 points, but the excursion remains an open point.
+- **Pfet length.** At ff, 125 C and 1.98 V a pfet_01v8 of 0.15 µm leaks 0.18 µA per µm with its gate off, against 1.2 nA at 0.18 µm, and the off high-side pfet alone took 91 µA. That charge costs both modes alike and took charge_ratio to 0.573 at ff_low, 125 C, 1.98 V. With 0.18 µm pfets in the channel, widened from 500 to 600 µm on the high side, it read 0.458.
+- **Non-overlap cell output.** The drive pfet of each nonoverlap_cell holds OUT low while its phase is low, and at 0.15 µm it leaked 1.5 µA per cell at the same point. It is now 0.18 µm long, and charge_ratio there reads 0.430. nonoverlap_cell still ends SIGNOFF PASS (its rising delay now spans 1.692 to 3.337 ns, its hot derated delay is 1.380 ns at least, and its area is 210.9 µm²).
+
+## Drive bench
+
+benches/adiabatic_channel_drive.sp runs the channel in recycling mode and then, after `alterparam recycling=0` and `reset`, in class-D mode on the same instance. It names only the channel's ports.
+
+### Inputs
+
+`make benches` runs `spud bench`, which writes build/bench/channel_drive.spice from spec/channel.toml and design/sizing.toml. The deck includes it from $ROOT. It holds the following.
+
+- The period, the step time, the plateau and the load's R, LS, CS and CP.
+- SPUD's phasor steady state of the motional branch, per volt of supply, at the instant each run starts. The recycling run starts 50 ns before plateau +, so its state is the plateau state moved back by that much. The class-D run starts as PH rises.
+- The capacitor levels after each charge step from the charge balance of the drawn capacitors.
+
+### Recycling mode
+
+- Each recycling phase rises 1 ns before the phase it follows falls, the overlap that the sequencer allows. Edges take 0.1 ns.
+- The run starts in the short state and first drives OUTP through the charge staircase of the steady state from a bench source, through a bench switch of 1 Ω, while S4P to S1P close in turn. Each capacitor so starts near its level through its own switch, and no `.ic` is set inside the channel. Each level holds until 2 ns after the phase before has fallen, because a flip switch takes up to 1.8 ns to let go.
+- The levels are SPUD's ideal ones times 0.925. The switches' charge per use, the low-RC MiM and the overlap leave the simulated staircase 6 to 9% under the ideal levels, and a start that far off needs two more periods to settle. In a six-period run of an earlier state of the netlist at ss_low, −40 C, 1.62 V, Vflip drifted 0.61% between the second and third periods from the ideal levels, and 0.15% from levels 0.92 times as high.
+- Three periods follow. Each runs from one PH rise to the next, and the deck measures the last two.
+
+### Class-D mode
+
+- PH and NL are high together for half a period less the 2 ns bench dead time, and so are NH and PL in the other half. Every flip phase stays low, and the bench switch stays open.
+- CP starts at −VDD, where plateau − leaves it, and LS and CS start from SPUD's class-D state. The channel's own nodes charge up in the first half period, so the deck measures the two periods from the first NH rise to the third.
+
+### Figures
+
+The deck writes drive.txt in its run folder, and `python3 -m spud.drive` turns it into the figures. The post script fails on a missing, repeated, garbled, non-finite or non-positive value, on a missing limits row, and when either output ends its staircase under a tenth of VDD.
+
+| figure | what it is |
+|---|---|
+| vflip_ratio | output at the fall of the S1 phase input that ends its rising staircase, over VDD, the worse of OUTP and OUTN in the last period |
+| vflip_drift_pct | magnitude of the change of each output's Vflip between the last two periods, over the last, the worse output |
+| charge_drift_pct | the same for the supply charge of a period, the worse mode |
+| charge_ratio | recycling supply charge of the last period over the class-D one |
+| vflip_model_error_pct | magnitude of vflip_ratio against the charge balance of the drawn capacitors on CP, over the balance |
+| charge_model_error_pct | magnitude of charge_ratio against SPUD's supply-charge model for the drawn sizes, over the model |
+| efficiency_error_pct | magnitude of the recycling efficiency into R against the published expression at the simulated Vflip, over the expression |
+| pass | 1 when vflip_ratio and charge_ratio both meet the locked limits, which it reads from the limits file |
+| pass_margin | the smaller relative margin of those two, negative when one fails |
+
+### Solver
+
+The deck uses KLU and a truncation tolerance of 2, with `tran 2n` and `uic`. At 3 one class-D period at tt, 125 C, 1.98 V read 0.9% low in a six-period run, and 1 took 40% longer. At ss_low, −40 C, 1.62 V no figure moved by more than 0.1% between 1 and 2.
+
+## Results
+
+`signoff run signoff/adiabatic_channel.toml` on the schematic, on the tree of the commit that added the channel, gave the figures below. The run ends OPEN, because no row has an extracted figure yet.
+
+| row | limit | worst on the schematic | where |
+|---|---|---|---|
+| vflip_ratio | at least 0.60 | 0.6078 | sf_low, −40 C, 1.62 V |
+| steady_state | at most 0.5% | 0.31% | sf_low, −40 C, 1.62 V |
+| charge_steady_state | at most 0.5% | 0.24% | ss_low, −40 C, 1.98 V |
+| charge_ratio | at most 0.45 | 0.430 | ff_low, 125 C, 1.98 V |
+| yield, 40 samples | at least 0.95 | 1.0, every sample passes | ss_low |
+| vflip_model_error | at most 10% | 6.2% | tt |
+| charge_model_check | at most 10% | 16.0%, missed | tt |
+| efficiency_vs_equation, stretch | at most 15% | 34.1 to 45.7%, missed | every point |
+| no_nonoverlap_charge_ratio | at most 0.45 | 0.387 | ff_low, −40 C, 1.98 V |
+
+- vflip_ratio spans 0.6078 to 0.6358, and charge_ratio 0.380 to 0.430. The cold low-RC points are the weak end of Vflip, and the hot fast points the weak end of charge_ratio.
+- The 40 samples at ss_low give vflip_ratio 0.6077 to 0.6113, charge_ratio 0.414 at most, and a pass margin of 1.28% at least, 1.58% on average with a standard deviation of 0.14%.
+- idle_leakage and area have no figure yet. The idle bench belongs to the next issue and the area to the layout.
+
+### Second calculation of charge_ratio
+
+charge_model_check compares charge_ratio at tt with SPUD's supply-charge model for the drawn sizes. At tt the channel gives 140.7 pC a period in recycling mode and 368.9 pC in class-D, 0.381. The model gives 118.8 and 361.4 pC, 0.329, so the row reads 16.0% and is unmet. We split the supply in a probe copy of the netlist, with a 0 V source in front of the two high-side pfets, to see where the difference comes from.
+
+| | recycling | class-D |
+|---|---|---|
+| whole supply | 140.7 pC | 368.9 pC |
+| through PH and NH | 124.4 pC | 364.1 pC |
+| drivers, non-overlap cells and flip switches | 16.3 pC | 4.8 pC |
+| SPUD with the simulated Vflip of 0.625 | 124.8 pC | 361.4 pC |
+
+- The model holds for the charge that reaches the load through the H-bridge, within 0.3% in recycling mode and 0.8% in class-D.
+- The rest of the difference is the Vflip that the model assumes, 0.667 against 0.625, which is worth 6.0 pC, and the charge that the channel's own switching draws, which the model leaves out.
+- SPUD needs that switching charge as an input before the row can be met.
+
+### The no_nonoverlap fault
+
+tests/faults/no_nonoverlap.patch takes the eight flip-phase non-overlap cells out of the template and connects each flip phase straight to its switch. The H-bridge phases keep their cells. Its row, no_nonoverlap_charge_ratio, is the locked charge_ratio limit at ff_low, −40 C, 1.98 V only. The clean channel reads 0.387 there and the patched one 0.543, and signoff's fault check passed. tests/test_faults.py checks that the patch still applies to the template and leaves only the four bridge cells.
+
+## Deck time
+
+We ran one drive deck at ss_low, −40 C, 1.62 V on one thread. The extracted versions put the cells' extracted netlists from `signoff extract` into the channel's schematic in place of their schematics. They were run on an earlier state of this netlist, with 0.15 µm pfets and a truncation tolerance of 1, on a machine shared with other simulations.
+
+| version | processor time | figures |
+|---|---|---|
+| schematic, final netlist, tolerance 2, machine otherwise idle | 34 s | vflip_ratio 0.6096, charge_ratio 0.3895, the figures of the sign-off run |
+| schematic, earlier netlist, tolerance 1 | 64 s | vflip_ratio 0.6089, charge_ratio 0.3810 |
+| flip_switch with resistance, nonoverlap_cell capacitance only | 500 s | vflip_ratio 0.5961, charge_ratio 0.3972, vflip drift 0.53% |
+| both cells with resistance | 588 s | vflip_ratio 0.5960, charge_ratio 0.3975 |
+| both cells capacitance only | 135 s | vflip_ratio 0.5925, charge_ratio 0.3987, vflip drift 0.61% |
+
+- The extracted cells take Vflip under the 0.60 limit and the drift over 0.5% at this point. The layout issue has to win that back, with wider switches or shorter wiring inside the flip switch.
+- Without the tight tolerance the capacitance-only deck took 70 s, but it moved the class-D charge by 2% and charge_ratio by 0.010, so we did not take it.
+
+## Open points
+
+- In class-D mode the two sides of a pair do not turn on together at every corner, and the floating load drags an output up to 0.67 V below VSS at sf_low, −40 C, 1.62 V, or 0.46 V above VDD at fs_low, 125 C, 1.98 V. No row sees it yet, and it stands on the pending list for the channel stress bench.
+- The pre-charge factor of 0.925 fits this channel. A channel much nearer the ideal staircase starts further off, and the ideal-switch stand-in of the tests drifts 0.58% in three periods for that reason.
+- The recycling overlap of the flip switches, which the flip switch's handover row measures, is part of every figure above. The issue on the flip switch's turn-off will show what it costs.
