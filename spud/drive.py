@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from spud.models import ModelError, beta, channel_model, efficiency_published, rise_time
-from spud.spec import SpecError, drawn_flip_capacitances, load_channel_spec, read_toml, step_time
+from spud.spec import SpecError, drawn_flip_capacitances, load_channel_spec, read_text, read_toml, step_time
 from spud.views import ViewError, load_sizing
 
 MEASURED = (
@@ -40,10 +40,7 @@ class DriveError(Exception):
 
 def read_measured(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DriveError(f"{path}: cannot read ({error.strerror})")
+    text = read_text(path)
     values = {}
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():

@@ -31,12 +31,15 @@ class ChannelSpec:
         return (self.supply_min_v + self.supply_max_v) / 2
 
 
-def read_toml(path):
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise SpecError(f"{path}: cannot read ({error.strerror})")
+
+
+def read_toml(path):
+    text = read_text(path)
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

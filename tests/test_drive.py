@@ -284,6 +284,14 @@ def test_bad_measurement_fails(tmp_path, case, message):
     assert "pass" not in read_figures(result.stdout)
 
 
+def test_missing_measurement_file_fails(tmp_path):
+    # the deck died before it wrote drive.txt
+    result = post(tmp_path)
+    assert result.returncode == 1
+    assert "drive.txt: cannot read" in result.stderr
+    assert "pass" not in read_figures(result.stdout)
+
+
 def test_vflip_just_above_the_floor_is_judged(tmp_path):
     # 0.181 / 1.8 = 0.1006, so the figures are printed and fail the row
     result = post_case("flipped_above_floor", tmp_path)
