@@ -95,15 +95,15 @@ The folders of parts that are not built yet, such as rules/, xschem/ and verilog
 
 ## CI time
 
-We ran `.ci/run` on a clean clone at commit f769755, with an empty HOME, pinned to 2 cores with `taskset -c 0,1`. While it ran, the flip switch and the non-overlap cell each ran in another clean clone of the same commit, pinned to two other cores, under `/usr/bin/time`. The deck times come from rerunning run folders of their sign-offs on one core. Processor time is user plus system time.
+We ran `.ci/run` on a clean clone at commit 745bf7e, with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, while the other six cores were mostly idle. That run ended with the channel at SIGNOFF FAIL only because the pending list lacked the row of the item charge_model_check/schematic, which the next commit adds, and its times stand. Processor time is user plus system time. The wall times of the three spec checks are the ones that signoff prints. The deck times come from rerunning run folders of the sign-offs on one core.
 
 | run | wall time on 2 cores | processor time |
 |---|---|---|
-| `.ci/run`, all of it | 17 min 39 s | 31.6 min |
-| unit tests within it | 186 s | about 3.1 min, one process |
-| `signoff run signoff/flip_switch.toml` | 9 min 49 s | 19.5 min |
-| `signoff run signoff/nonoverlap_cell.toml` | 2 min 36 s | 5.1 min |
-| `signoff run signoff/adiabatic_channel.toml` | 1 s | under 0.1 min |
+| `.ci/run`, all of it | 35 min 32 s | 66.9 min |
+| unit tests within it | 187 s | |
+| spec check of `signoff run signoff/flip_switch.toml` | 286 s | |
+| spec check of `signoff run signoff/nonoverlap_cell.toml` | 53 s | |
+| spec check of `signoff run signoff/adiabatic_channel.toml`, on the schematic | 26 min | |
 | one extracted flip_switch resistance deck, ss_low, −40 C, 1.62 V, one thread, at commit 67e835e | | 15 s |
 | one extracted flip_switch stress deck, ss_low, −40 C, 1.98 V, nine turn-ons, one thread, at commit 67e835e | | 23 s |
 | one extracted flip_switch handover deck, ss_low, 125 C, 1.62 V, one thread | | 14 s |
@@ -113,7 +113,7 @@ The flip switch runs 73 extracted decks in all (24 resistance, 24 stress, 24 han
 
 ### The channel's share
 
-The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mismatch samples at ss_low, one at tt and 27 C for the model rows, and one for the no_nonoverlap fault. Until the layout exists they run on the schematic. The design notes "Channel", section "Deck time", give the runs behind the deck times. The extracted ones put the cells' extracted netlists into an earlier state of the schematic and used a truncation tolerance of 1, where the sign-off deck uses 2, which took the schematic deck from 64 to 34 processor seconds.
+The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mismatch samples at ss_low, one at tt and 27 C for the model rows, and one for the no_nonoverlap fault. Until the layout exists they run on the schematic. The design notes "Channel", section "Deck time", give the runs behind the deck times. The extracted ones put the cells' extracted netlists into an earlier state of the schematic, on a machine shared with other simulations, and used a truncation tolerance of 1 where the sign-off deck uses 2. The schematic deck took 64 processor seconds in that probe, against 34 s for the sign-off deck on a quiet machine.
 
 | channel netlist | one deck, one thread | 66 decks on 2 cores | 66 decks on 8 cores |
 |---|---|---|---|
@@ -121,5 +121,5 @@ The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mis
 | extracted cells, capacitance only | 135 s | 74 min | 19 min |
 | extracted cells, flip switch with resistance | 500 s | 275 min | 69 min |
 
-- On the schematic, CI fits within 60 minutes on 2 cores, as the run above shows.
+- On the schematic, CI fits within 60 minutes on 2 cores, as the run above shows. Its channel check took 26 minutes where the table gives 19, and we did not look into the difference.
 - With either extracted netlist the channel alone would take CI past 60 minutes on 2 cores. This stands on the pending list as planned:run:channel_extracted_deck_time.
