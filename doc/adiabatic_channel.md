@@ -81,7 +81,7 @@ The deck uses KLU and a truncation tolerance of 2, with `tran 2n` and `uic`. At 
 
 ## Results
 
-`signoff run signoff/adiabatic_channel.toml` on the schematic, on the tree of the commit that added the channel, gave the figures below. The run ends OPEN, because no row has an extracted figure yet.
+`signoff run signoff/adiabatic_channel.toml` on the schematic gave the figures below, in the CI run on a clean clone of commit 745bf7e and identically in a run on the same tree before that commit. The run ends OPEN, because no row has an extracted figure yet.
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|

@@ -131,7 +131,7 @@ The table gives the worst figure of each row over its points, from `signoff run 
 | stress_peak | at most 1.98 V | 2.032 V, missed | ss_high, −40 C, 1.98 V |
 
 - Both stress rows are out of reach, as the section on stress explains, and stand on the pending list with their attempts. Their goals passed.
-- The handover row came later, with nonoverlap_cell. In the run that added it, `signoff run signoff/flip_switch.toml` on the same drawing, the gap was below 0 at 16 of the 24 points, −0.70 ns at worst at ss_low, 125 C, 1.62 V once derated and −0.19 ns there as simulated. The previous switch took 0.80 to 1.78 ns after its phase fell to drop to a tenth of its conductance. The row stands open on the pending list, and the fix belongs to this cell's turn-off, because nonoverlap_cell has about 0.2 ns left under its ceiling. One extracted handover deck took 14.3 s on one thread at ss_low, 125 C, 1.62 V. After the channel's first commit made the output pfet of nonoverlap_cell 0.18 µm long, the same run gave a gap below 0 at 14 points once derated and 9 as simulated, −0.68 ns at worst at the same point.
+- The handover row came later, with nonoverlap_cell. In the run that added it, `signoff run signoff/flip_switch.toml` on the same drawing, the gap was below 0 at 16 of the 24 points, −0.70 ns at worst at ss_low, 125 C, 1.62 V once derated and −0.19 ns there as simulated. The previous switch took 0.80 to 1.78 ns after its phase fell to drop to a tenth of its conductance. The row stands open on the pending list, and the fix belongs to this cell's turn-off, because nonoverlap_cell has about 0.2 ns left under its ceiling. One extracted handover deck took 14.3 s on one thread at ss_low, 125 C, 1.62 V. After commit 745bf7e made the output pfet of nonoverlap_cell 0.18 µm long, the CI run on a clean clone of it gave a gap below 0 at 14 points once derated and 9 as simulated, −0.68 ns at worst at the same point.
 - turn_on has 0.14 ns left. The hold through XHOLD_ENABLE lets BOOST_BOTTOM go later, which cost 0.37 ns against the drawing before it.
 - The cell is 43.0 × 33.2 µm. The drawn main switch alone, flip_switch_bare, is 126 µm².
 - The whole run took 2 min 5 s on 8 cores, 14.5 min of processor time in all.

@@ -78,7 +78,7 @@ The hand figure is 0.69 RC to SLOW's half point plus four gate delays, which we 
 
 ### Results
 
-From `signoff run signoff/nonoverlap_cell.toml` on the tree of the channel's first commit, which ends SIGNOFF PASS. That change made the output pfet 0.18 µm long, as the next section explains.
+From `signoff run signoff/nonoverlap_cell.toml` in the CI run on a clean clone of commit 745bf7e, which ends SIGNOFF PASS. That change made the output pfet 0.18 µm long, as the next section explains.
 
 | row | worst value | where |
 |---|---|---|
@@ -101,7 +101,7 @@ The bench tests run the two decks on stand-in cells with a known R, C, threshold
 
 The non-overlap time only helps if the previous switch is off before the next one conducts. The flip switch's sign-off has a handover bench for that. Two flip switches sit behind their own non-overlap cells, the next phase rises 1 ns before the previous one falls, and the bench prints the gap from the previous switch falling to a tenth of its conductance to the next one reaching a tenth of its own. The row needs a gap of at least 0 after the next cell's delay is derated for hot silicon as above.
 
-The gap is negative at 14 of the 24 points, and 9 of them overlap even as simulated. The worst is −0.68 ns at ss_low, 125 C, 1.62 V once derated, or −0.16 ns as simulated, in `signoff run signoff/flip_switch.toml` on the tree of the channel's first commit. The previous switch takes 0.80 to 1.78 ns after its phase falls to drop to a tenth of its conductance, while the next one reaches a tenth 0.17 to 0.38 ns after its delayed EN rises. A longer t_nov cannot cover this, because the ceiling at ss_high leaves only about 0.2 ns. The fix belongs to the flip switch's turn-off, and the row stands open on the pending list under flip_switch.
+The gap is negative at 14 of the 24 points, and 9 of them overlap even as simulated. The worst is −0.68 ns at ss_low, 125 C, 1.62 V once derated, or −0.16 ns as simulated, in `signoff run signoff/flip_switch.toml` in the CI run on a clean clone of commit 745bf7e. The previous switch takes 0.80 to 1.78 ns after its phase falls to drop to a tenth of its conductance, while the next one reaches a tenth 0.17 to 0.38 ns after its delayed EN rises. A longer t_nov cannot cover this, because the ceiling at ss_high leaves only about 0.2 ns. The fix belongs to the flip switch's turn-off, and the row stands open on the pending list under flip_switch.
 
 ## Layout
 
