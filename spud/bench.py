@@ -1,9 +1,8 @@
-import math
 from pathlib import Path
 
-from spud.models import ModelError, bvd_state, channel_model
+from spud.models import bvd_state, channel_model
 from spud.spec import drawn_flip_capacitances, load_channel_spec, step_time
-from spud.views import ViewError, load_sizing
+from spud.views import load_sizing
 
 # The recycling run starts in the short state this long before the first
 # pre-charge phase rises, which is 1 ns early for the sequencer's overlap.
@@ -40,7 +39,7 @@ def drive_parameters(spec_path="spec/channel.toml", sizing_path="design/sizing.t
     parameters = {
         "period": period,
         "step": step,
-        "plateau": period / 2 - (2 * count + 1) * step,
+        "plateau": model.recycling.edges[1] - model.recycling.edges[0],
         "start": start,
         "load_r": spec.load.r_ohm,
         "load_ls": spec.load.ls_h,
@@ -53,9 +52,6 @@ def drive_parameters(spec_path="spec/channel.toml", sizing_path="design/sizing.t
     }
     for index, value in enumerate(model.balance.charged, start=1):
         parameters[f"charged_{index}"] = value
-    for name, value in parameters.items():
-        if not math.isfinite(value):
-            raise ModelError(f"{name} is not a number ({value})")
     return parameters
 
 

@@ -1,5 +1,6 @@
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import tomllib
@@ -94,14 +95,15 @@ def run_bench(deck, cell, folder, temp=27, vdd=1.8):
 # Taken from the sign-off configuration and run as signoff runs it, from the
 # project root with SIGNOFF_DIR naming the run folder.
 
-def post_command(bench):
-    config = tomllib.loads((ROOT / "signoff" / "flip_switch.toml").read_text())
+def post_command(bench, configuration="flip_switch"):
+    config = tomllib.loads((ROOT / "signoff" / f"{configuration}.toml").read_text())
     return next(entry["post"] for entry in config["bench"] if entry["name"] == bench)
 
 
-def run_post(bench, folder):
+def run_post(bench, folder, configuration="flip_switch", options=()):
     environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    command = " ".join([post_command(bench, configuration), *map(shlex.quote, map(str, options))])
     return subprocess.run(
-        ["bash", "-e", "-o", "pipefail", "-c", post_command(bench)],
+        ["bash", "-e", "-o", "pipefail", "-c", command],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=TIMEOUT,
     )

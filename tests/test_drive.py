@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import pytest
 
-from bench_runner import BENCHES, ROOT, Run, read_figures, run_bench
+from bench_runner import BENCHES, ROOT, Run, read_figures, run_bench, run_post
 
 CASES = ROOT / "tests" / "cases" / "drive"
 DECK = BENCHES / "adiabatic_channel_drive.sp"
@@ -43,13 +43,10 @@ def vflip_balance(x):
 
 
 # POST SCRIPT
-# Run as signoff runs it, from the project root on the run folder's drive.txt.
+# The command of the channel's configuration, run as signoff runs it.
 
 def post(folder, *options):
-    return subprocess.run(
-        ["python3", "-m", "spud.drive", str(folder / "drive.txt"), *options],
-        cwd=ROOT, capture_output=True, text=True, timeout=60,
-    )
+    return run_post("drive", folder, "adiabatic_channel", options)
 
 
 def post_case(case, folder, *options):
