@@ -4,7 +4,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 NETLISTS = build/netlist/flip_switch.spice build/netlist/flip_switch_bare.spice build/layout/flip_switch_sizes.tcl \
 	build/netlist/nonoverlap_cell.spice build/layout/nonoverlap_cell_sizes.tcl \
 	build/netlist/adiabatic_channel.spice build/layout/adiabatic_channel_sizes.tcl
-BENCH_INPUTS = build/bench/channel_drive.spice
+BENCH_INPUTS = build/bench/channel_drive.spice build/bench/channel_stress_probes.spice
 FLIP_SWITCH = build/gds/flip_switch.gds build/gds/flip_switch_bare.gds
 NONOVERLAP = build/gds/nonoverlap_cell.gds
 LAYOUTS = $(FLIP_SWITCH) $(NONOVERLAP)
@@ -20,11 +20,12 @@ $(NETLISTS) &: design/sizing.toml $(wildcard netlist/*.spice) $(wildcard spud/*.
 	$(PYTHON) -m spud netlist
 
 # BENCH INPUTS
-# The drive bench reads the load, its timing and its start state from here.
+# The channel's decks read the load, its timing and its start state from
+# here, and the stress decks the nets that they save.
 benches: $(BENCH_INPUTS)
 
-$(BENCH_INPUTS): spec/channel.toml design/sizing.toml $(wildcard spud/*.py)
-	$(PYTHON) -m spud bench --output $@
+$(BENCH_INPUTS) &: spec/channel.toml design/sizing.toml $(NETLISTS) $(wildcard spud/*.py)
+	$(PYTHON) -m spud bench
 
 # LAYOUTS
 layouts: $(LAYOUTS)

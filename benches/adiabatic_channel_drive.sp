@@ -13,56 +13,19 @@ Channel drive, charge-recycling mode and then class-D mode on the same instance
 * SUPPLY
 VSUPPLY vdd 0 {vdd}
 
-* H-BRIDGE PHASES
-* In recycling mode PL and NL start high in the short state, so they are
-* written as low pulses there and as high pulses in class-D mode.
-VPH ph 0 pulse(0 {vdd} {recycling*(start-overlap)} {edge} {edge} {recycling*(plateau+overlap) + classd*(period/2-dead_time) - edge} {period})
-VNH nh 0 pulse(0 {vdd} {recycling*(start+period/2-overlap) + classd*period/2} {edge} {edge} {recycling*(plateau+overlap) + classd*(period/2-dead_time) - edge} {period})
-VPL pl 0 pulse({recycling*vdd} {classd*vdd} {recycling*(start-4*step) + classd*period/2} {edge} {edge} {recycling*(period/2-step-overlap) + classd*(period/2-dead_time) - edge} {period})
-VNL nl 0 pulse({recycling*vdd} {classd*vdd} {recycling*(start+plateau+5*step)} {edge} {edge} {recycling*(period/2-step-overlap) + classd*(period/2-dead_time) - edge} {period})
-
-* FLIP PHASES
-* Each is high twice a period, once in its discharge step and once in its
-* charge step, so each is two pulse trains in series.
-.param on={step+overlap-edge}
+* PHASES AND PRE-CHARGE
+.include $ROOT/benches/adiabatic_channel_phases.spice
+.param on={step+overlap-edge}           $ each flip phase's high time
 .param high={recycling*vdd}
-VS1P_DISCHARGE s1p s1p_charge pulse(0 {high} {start+plateau-overlap} {edge} {edge} {on} {period})
-VS1P_CHARGE s1p_charge 0 pulse(0 {high} {start-step-overlap} {edge} {edge} {on} {period})
-VS2P_DISCHARGE s2p s2p_charge pulse(0 {high} {start+plateau+step-overlap} {edge} {edge} {on} {period})
-VS2P_CHARGE s2p_charge 0 pulse(0 {high} {start-2*step-overlap} {edge} {edge} {on} {period})
-VS3P_DISCHARGE s3p s3p_charge pulse(0 {high} {start+plateau+2*step-overlap} {edge} {edge} {on} {period})
-VS3P_CHARGE s3p_charge 0 pulse(0 {high} {start-3*step-overlap} {edge} {edge} {on} {period})
-VS4P_DISCHARGE s4p s4p_charge pulse(0 {high} {start+plateau+3*step-overlap} {edge} {edge} {on} {period})
-VS4P_CHARGE s4p_charge 0 pulse(0 {high} {start-4*step-overlap} {edge} {edge} {on} {period})
-VS1N_DISCHARGE s1n s1n_charge pulse(0 {high} {start+period/2+plateau-overlap} {edge} {edge} {on} {period})
-VS1N_CHARGE s1n_charge 0 pulse(0 {high} {start+period/2-step-overlap} {edge} {edge} {on} {period})
-VS2N_DISCHARGE s2n s2n_charge pulse(0 {high} {start+period/2+plateau+step-overlap} {edge} {edge} {on} {period})
-VS2N_CHARGE s2n_charge 0 pulse(0 {high} {start+period/2-2*step-overlap} {edge} {edge} {on} {period})
-VS3N_DISCHARGE s3n s3n_charge pulse(0 {high} {start+period/2+plateau+2*step-overlap} {edge} {edge} {on} {period})
-VS3N_CHARGE s3n_charge 0 pulse(0 {high} {start+period/2-3*step-overlap} {edge} {edge} {on} {period})
-VS4N_DISCHARGE s4n s4n_charge pulse(0 {high} {start+period/2+plateau+3*step-overlap} {edge} {edge} {on} {period})
-VS4N_CHARGE s4n_charge 0 pulse(0 {high} {start+period/2-4*step-overlap} {edge} {edge} {on} {period})
+.param precharging={recycling}
+.param lag=2n
+.param settled=0.925
+.param delay=0 pulses=0               $ trains from t = 0 that never stop
+XPHASES ph pl nh nl s1p s2p s3p s4p s1n s2n s3n s4n channel_phases
+XPRECHARGE outp channel_precharge
 
 * CHANNEL
 XDUT vdd 0 outp outn ph pl nh nl s1p s2p s3p s4p s1n s2n s3n s4n adiabatic_channel
-
-* PRE-CHARGE THROUGH OUTP
-* Before the first plateau the bench drives OUTP through the charge staircase
-* of the steady state, so each capacitor starts at its level through its own
-* switch. Each level holds until the switch before has let go, which takes up
-* to 1.8 ns after its phase falls. The bench switch opens as S1P falls and is
-* never closed in class-D mode.
-* The levels are SPUD's ideal ones scaled by settled, because the charge each
-* flip switch takes and the low-RC MiM leave the simulated staircase 6 to 9%
-* below them, and a start that far off needs two more periods to settle.
-.param lag=2n
-.param settled=0.925
-VPRECHARGE precharge 0 pwl(0 {settled*charged_4*vdd} {start-3*step+lag} {settled*charged_4*vdd} {start-3*step+lag+edge} {settled*charged_3*vdd}
-+ {start-2*step+lag} {settled*charged_3*vdd} {start-2*step+lag+edge} {settled*charged_2*vdd} {start-step+lag} {settled*charged_2*vdd}
-+ {start-step+lag+edge} {settled*charged_1*vdd})
-VPRECHARGE_CONTROL precharge_control 0 pwl(0 {recycling} {start} {recycling} {start+edge} 0)
-SPRECHARGE outp precharge precharge_control 0 precharge_switch
-.model precharge_switch sw vt=0.5 vh=0.2 ron=1 roff=1e12
 
 * TRANSDUCER
 * The motional branch starts from SPUD's steady state for the mode.

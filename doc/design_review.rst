@@ -44,7 +44,7 @@ The design review of the channel plan has seven serious findings in its section 
      - The boosted gate reaches about 2.8 V, so a pfet on it in the VDD well forward-biases by about 1 V, a single pull-down sees 2.5 to 3.3 V, and a boost referenced to the capacitor side overstresses at the first charge step and at power-up.
      - serious
      - Every bootstrap pfet sits in its own n-well tied to the boosted node, and the gate pull-down is a stack whose top device has its gate at VDD. The boost is a fraction of VDD with the stress bounded by sequence instead of a regulated Vgs, as the section on changes to the plan explains. A stress bench covers a cold start and the charge and discharge steps.
-     - The stress row of flip_switch and the wells of its layout (issue 2). The channel stress bench repeats the check on the whole channel and is not built yet.
+     - The stress row of flip_switch and the wells of its layout (issue 2). The channel stress bench repeats the check on the whole channel over a power-up, a cold start, a steady period, the stop sequence and a power-down, where the rows channel_stress and junction_forward_bias are unmet on the schematic (C5 and C7 below).
    * - S5
      - ``set rndseed`` in .spiceinit does not fix the mismatch draws of ngspice-45, and ``reset`` draws again, so the two modes of one sample saw different devices.
      - serious
@@ -73,8 +73,8 @@ The design review of the channel plan has seven serious findings in its section 
    * - M3
      - The hold switch sits inside every sharing loop, so the held output dips about 0.24 V below VSS at the first discharge step.
      - minor
-     - The hold switches are sized for a dip under 0.2 V at every corner, and the stress bench reports the dip.
-     - The dip figure of the channel stress bench. Not built yet.
+     - The hold switches are sized for a dip under 0.2 V at every corner, and the stress bench reports the dip. The largest dip comes at the end of the discharge staircase, when the other low side turns on (C8 below), and the low-side driver turns on slowly enough to keep it under 0.2 V.
+     - The row output_dip of the channel stress bench, met on the schematic at all 12 points with 0.198 V at worst at ff_low, 125 C, 1.98 V.
    * - M4
      - Drift and model error come out negative, and signoff fails a figure that meets a lone maximum only by being negative.
      - minor
@@ -99,7 +99,7 @@ The design review of the channel plan has seven serious findings in its section 
 Cases of issue 6
 ----------------
 
-Issue 6 holds three cases from a second reading of the plan, none of them simulated there. The parts that cases 1 and 2 concern are not built, so their rules are written here as the description of those parts. Case 1 was simulated once since, in the design review of the flip switch change (finding R2 below), with the load driven class-D and stopped straight into idle. For case 2 we simulated the premise, that the kit's xhigh_po model does not move with temperature. The bench xhigh_po_temperature gave 38.48, 38.49 and 38.45 kΩ for 15 squares at tt and −40, 27 and 125 C, while an nfet beside it moved its current by 42% over the same range. The card's coefficient would take 24% off at 125 C.
+Issue 6 holds three cases from a second reading of the plan, none of them simulated there. The parts that cases 1 and 2 concern are not built, so their rules are written here as the description of those parts. Case 1 was simulated once since, in the design review of the flip switch change (finding R2 below), with the load driven class-D and stopped straight into idle. The channel stress bench now runs it on the channel, as the row below says. For case 2 we simulated the premise, that the kit's xhigh_po model does not move with temperature. The bench xhigh_po_temperature gave 38.48, 38.49 and 38.45 kΩ for 15 squares at tt and −40, 27 and 125 C, while an nfet beside it moved its current by 42% over the same range. The card's coefficient would take 24% off at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -112,9 +112,9 @@ Issue 6 holds three cases from a second reading of the plan, none of them simula
      - Covered by
    * - 1
      - Taking every phase low at the end of plateau + at 1.98 V leaves CS to return about 14 pC to the floating CP, so an output leaves the rails by at least 0.3 V and PL or NH sees about 2.3 V.
-     - not built yet
+     - rule, simulated
      - The channel enters idle only through the stop sequence. The staircase finishes, the short state (PL and NL high) holds for at least 10 µs, and then every phase goes low. The channel stress bench runs this stop after its steady period and holds every device to the stress limits through it.
-     - The channel stress bench. Not built yet. Its row stands in signoff/pending.
+     - The channel stress bench, whose warm run ends in the stop sequence, and benches/adiabatic_channel_stop_into_idle.sp, which tests/test_channel_stress.py runs at ff_low, −40 C, 1.98 V. There the stop into idle holds more than 0.3 V above the 1.98 V limit after the stop, as the case predicts, while the warm run with the stop sequence stays at the 2.16 V of C5 at every point. The stress rows are unmet for the reasons of C5 to C7.
    * - 2
      - The optimiser is rewarded for a short resistor, and a 10-square cell that simulates 1.33 ns at low RC gives about 1.01 ns on silicon at 125 C, which leaves nothing for driver skew after the 1 ns sequencer overlap.
      - fixed in the cell, optimiser not built yet
@@ -176,8 +176,8 @@ The changes above had one design review, which took only the plan, the netlist t
    * - R2
      - A stop into idle at the end of a plateau leaves the charge of CS on CP, so one output sits above VDD for microseconds and every off flip switch on it holds 2.17 to 2.29 V.
      - serious
-     - Not built yet. This is case 1 of issue 6 seen from the flip switch. The stop sequence of the channel (the short held at least 10 µs before idle) is the rule, and the channel stress bench must run it.
-     - The channel stress bench, on the pending list.
+     - This is case 1 of issue 6 seen from the flip switch. The stop sequence of the channel (the short held at least 10 µs before idle) is the rule, and the channel stress bench runs it.
+     - The warm run of the channel stress bench and the stop-into-idle deck of tests/test_channel_stress.py.
    * - R3
      - The switch takes 0.4 to 1.0 ns to turn off after EN falls, which the plan's non-overlap budget does not count.
      - serious
@@ -192,7 +192,7 @@ The changes above had one design review, which took only the plan, the netlist t
      - If VDD collapses while a flip phase is high, GATE stays boosted with the stack unpowered and devices hold 2.5 to 2.6 V.
      - serious
      - A rule of the channel, written in the design notes. Every phase goes low before VDD falls.
-     - Not covered by a bench yet. The channel stress bench is the place for a power-down case, on the pending list.
+     - The warm run of the channel stress bench, which takes every phase low 2 µs before VDD falls in 1 µs. tests/test_channel_stress.py checks that order on a stand-in.
    * - R6
      - A 1.98 V row at a 1.98 V supply has no margin, so pass or fail sits in the last printed digit.
      - minor
@@ -207,12 +207,12 @@ The changes above had one design review, which took only the plan, the netlist t
      - If EN is already high when VDD ramps up, BOOST_BOTTOM floats and the switch stays off until EN goes low.
      - minor
      - A rule of the channel in the design notes. Every phase is low at power-up.
-     - Not covered by a bench yet.
+     - The cold run of the channel stress bench, which ramps VDD in 1 µs with every phase low before the drive starts. tests/test_channel_stress.py checks that order on a stand-in.
    * - R9
      - The boost leaks away in microseconds at ff, 125 C, and BOOST_TOP dips 0.33 V below VDD at each turn-off, which forward-biases XCHARGE's source into its well.
      - minor
      - The design notes state the longest on time. The junction forward bias is printed by the stress bench as stress_junction_forward_v.
-     - stress_junction_forward_v, which no row limits for the cell. The channel stress bench reports forward bias as the plan asks, on the pending list.
+     - stress_junction_forward_v, which no row limits for the cell, and the channel's junction_forward_bias row, unmet on the schematic (C7 below).
    * - R10
      - Several statements of the plan and the notes no longer hold, such as the gate near 2.8 V, the 1.6 to 1.7 V Vgs and the 0.4 ns hold.
      - minor
@@ -222,7 +222,7 @@ The changes above had one design review, which took only the plan, the netlist t
 Found while building the channel
 --------------------------------
 
-The drive bench found the four cases below on the schematic. The design notes "Channel" give the runs.
+The drive bench found the first four cases below on the schematic, and the channel stress bench the next four. The design notes "Channel" give the runs.
 
 .. list-table::
    :header-rows: 1
@@ -241,15 +241,35 @@ The drive bench found the four cases below on the schematic. The design notes "C
    * - C2
      - A pfet_01v8 of 0.15 µm leaks 0.18 µA per µm at ff, 125 C, 1.98 V. The off high-side pfet and the non-overlap cells' output pfets took charge_ratio to 0.573 at ff_low, 125 C, 1.98 V.
      - fixed
-     - The channel's pfets and the output pfet of nonoverlap_cell are 0.18 µm long, and charge_ratio there reads 0.430. The flip switch's own pfets still draw about 3.5 µA each at that point, and its cell is left to its own issue.
+     - The channel's pfets and the output pfet of nonoverlap_cell are 0.18 µm long, and charge_ratio there read 0.430, and 0.436 since the slower low-side turn-on of C8. The flip switch's own pfets still draw about 3.5 µA each at that point, and its cell is left to its own issue.
      - The charge_ratio row at its hot points.
    * - C3
      - In class-D mode the two sides of a pair do not turn on together at every corner, so the floating load drags an output up to 0.67 V below VSS or 0.46 V above VDD.
      - open
      - The high side is sized against the low side at tt. No row covers the excursion.
-     - planned:bench:classd_excursion on the pending list, for the channel stress bench.
+     - planned:bench:classd_excursion on the pending list. The channel stress bench runs the recycling mode only.
    * - C4
      - The extracted cells take Vflip/VDD under 0.60 and its drift over 0.5% at ss_low, −40 C, 1.62 V, and make the deck 3.5 to 13 times slower.
      - open
      - Measured with a probe. The layout has to win the margin back.
      - The pending rows of the channel, which stay open until the layout exists.
+   * - C5
+     - A held output dips below VSS at every sharing step, and the turn-off of both low sides at the end of the stop sequence leaves the floating outputs about 0.17 V below VSS for microseconds. The high-side pfet of that output has its gate at VDD and holds 2.135 to 2.160 V.
+     - open
+     - Measured. With the limit equal to the supply, the held row can be met only with no dip at all, while M3 allows 0.2 V. We did not try a dummy switch against the turn-off charge or a wider low side.
+     - channel_stress, unmet on the schematic at all 12 points and on the pending list.
+   * - C6
+     - When a phase input falls in 0.1 ns, DELAYED inside the non-overlap cells of PH and NH is pulled to about 2.2 V for some 40 ps through the channel of XGATE_NB, because a 1 µm inverter holds it.
+     - open
+     - Measured. nonoverlap_cell has no stress row of its own, and we left the cell as it is signed off.
+     - channel_stress_peak, 2.182 to 2.228 V, unmet on the schematic at all 12 points and on the pending list.
+   * - C7
+     - XCHARGE of each flip switch has its source on VDD and its well on BOOST_TOP. The well lags VDD by up to 0.59 V in a 1 µs power-up at −40 C and falls up to 0.41 V below VDD at the turn-offs of the cold start's first charge staircase at 125 C.
+     - open
+     - Measured. The fix belongs to the flip switch, for instance a well that follows the higher of VDD and BOOST_TOP.
+     - junction_forward_bias, 0.374 to 0.586 V, unmet on the schematic at all 12 points and on the pending list.
+   * - C8
+     - The largest output dip is not the first discharge step that M3 names. It comes when PL turns on at the end of the discharge staircase and takes OUTP from the level of capacitor 4 to VSS while NL holds OUTN, and it reached 0.232 V at ff_low, 125 C, 1.98 V.
+     - fixed
+     - The low-side driver's pull-up is 8 µm instead of 20 µm, so the low side turns on more slowly. The dip is 0.198 V at worst, and charge_ratio rose to 0.436 at that point, because class-D mode draws less charge with the slower low side.
+     - output_dip at all 12 points and charge_ratio at all 24.

@@ -2,9 +2,10 @@ import argparse
 import re
 import sys
 
-from spud.bench import write_drive_include
+from spud.bench import write_drive_include, write_probe_include
 from spud.models import ModelError, channel_model, model_lines
 from spud.spec import SpecError, flip_capacitances, load_channel_spec, step_time
+from spud.stress import StressError
 from spud.views import ViewError, load_sizing, write_views
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -35,6 +36,7 @@ def netlist(arguments):
 
 def bench(arguments):
     print(f"wrote {write_drive_include(arguments.output, arguments.spec, arguments.sizing)}")
+    print(f"wrote {write_probe_include(arguments.probes, arguments.netlists)}")
 
 
 # MODEL
@@ -90,10 +92,12 @@ def main(argv=None):
     views.add_argument("--build", default="build")
     views.set_defaults(run=netlist)
 
-    benches = commands.add_parser("bench", help="write the drive bench's load, timing and start state")
+    benches = commands.add_parser("bench", help="write the drive bench's load, timing and start state, and the stress decks' probes")
     benches.add_argument("--spec", default="spec/channel.toml")
     benches.add_argument("--sizing", default="design/sizing.toml")
     benches.add_argument("--output", default="build/bench/channel_drive.spice")
+    benches.add_argument("--netlists", default="build/netlist", help="folder of the channel's netlists")
+    benches.add_argument("--probes", default="build/bench/channel_stress_probes.spice")
     benches.set_defaults(run=bench)
 
     models = commands.add_parser("model", help="print the charge-balance, efficiency, supply-charge and BVD models")
@@ -116,7 +120,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (ViewError, SpecError, ModelError, UsageError) as error:
+    except (ViewError, SpecError, ModelError, UsageError, StressError) as error:
         print(f"spud: {error}", file=sys.stderr)
         return 1
     return 0

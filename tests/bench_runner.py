@@ -34,20 +34,44 @@ def library():
     return path
 
 
+# The kit's library sections take nominal RC with every process but ll and
+# hh, so a low or high RC corner names the section's files one by one, as
+# signoff does.
+def models(process, rc):
+    if rc is None:
+        return [f".lib {library()} {process}"]
+    kit = library().parent
+    files = [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{rc}.spice",
+        f"continuous/parameters_cap_{rc}.spice",
+        *(f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+        f"corners/{process}.spice",
+        f"corners/{process}/specialized_cells.spice",
+        f"rescap/res_{rc}__cap_{rc}.spice",
+        f"rescap/res_{rc}__cap_{rc}__lin.spice",
+    ]
+    for name in files:
+        assert (kit / name).is_file(), f"the kit has no {name}"
+    switches = [f".param {name}" for name in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                                                "process_mc_factor=1", "mismatch_factor=1")]
+    return switches + [f".include {kit / name}" for name in files]
+
+
 def netlists():
     for path in (SCHEMATIC, BARE):
         assert path.is_file(), f"{path} missing, run make netlists"
 
 
 # RUN FILE
-# Laid out as signoff lays out a corner run: models, temperature, supply, the
-# cell, then the deck without its title line.
+# Laid out in the order of signoff's corner runs: models, temperature, supply,
+# the cell, then the deck without its title line.
 
-def compose(deck, cell, temp, vdd):
+def compose(deck, cell, temp, vdd, process="tt", rc=None):
     body = deck.read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
     lines = [
         f"* {deck.stem} on {cell.name if cell else 'kit devices'}",
-        f".lib {library()} tt",
+        *models(process, rc),
         f".temp {temp}",
         f".param vdd={vdd}",
         f".include {cell}" if cell else "",
@@ -71,16 +95,18 @@ def read_figures(text):
 
 # NGSPICE
 
-def run_bench(deck, cell, folder, temp=27, vdd=1.8):
+def run_bench(deck, cell, folder, temp=27, vdd=1.8, process="tt", rc=None, timeout=TIMEOUT):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     netlists()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "run.sp").write_text(compose(deck, cell, temp, vdd))
+    (folder / "run.sp").write_text(compose(deck, cell, temp, vdd, process, rc))
 
+    # ngspice reads $ROOT in the decks' nested includes from the environment.
     # A run past the timeout raises TimeoutExpired, which fails the test.
     result = subprocess.run(
-        ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT
+        ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout,
+        env={**os.environ, "ROOT": str(ROOT)},
     )
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
@@ -100,10 +126,13 @@ def post_command(bench, configuration="flip_switch"):
     return next(entry["post"] for entry in config["bench"] if entry["name"] == bench)
 
 
-def run_post(bench, folder, configuration="flip_switch", options=()):
+def run_command(command, folder):
     environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    command = " ".join([post_command(bench, configuration), *map(shlex.quote, map(str, options))])
     return subprocess.run(
         ["bash", "-e", "-o", "pipefail", "-c", command],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=TIMEOUT,
     )
+
+
+def run_post(bench, folder, configuration="flip_switch", options=()):
+    return run_command(" ".join([post_command(bench, configuration), *map(shlex.quote, map(str, options))]), folder)

@@ -1,15 +1,21 @@
 import math
+import re
+import shlex
+import shutil
+import tomllib
 
 import pytest
 
-from spud.bench import LEAD, bvd_state_at, drive_parameters, write_drive_include
+from spud.bench import CHANNEL_CELLS, LEAD, bvd_state_at, drive_parameters, write_drive_include
 from spud.cli import main
 from spud.models import bvd_state, channel_model
 from spud.spec import SpecError, drawn_flip_capacitances, flip_capacitor_units, mim_unit_capacitance
+from spud.stress import parse_held_outputs, parse_ports, probe_nets
 from spud.views import ViewError, load_sizing, write_views
 from test_models import ROOT, SPEC
 
 SIZING = ROOT / "design/sizing.toml"
+NETLISTS = ROOT / "build/netlist"
 
 CHANNEL = """[adiabatic_channel]
 flip_capacitor_1_pf = {c1}
@@ -147,17 +153,22 @@ def test_include_is_ngspice_parameters(tmp_path):
     assert len(parameters) == len(drive_parameters(ROOT / "spec/channel.toml", SIZING))
 
 
+def bench_command(tmp_path, spec=ROOT / "spec/channel.toml", sizing_path=SIZING, netlists=NETLISTS):
+    return ["bench", "--spec", str(spec), "--sizing", str(sizing_path), "--output", str(tmp_path / "out.spice"),
+            "--netlists", str(netlists), "--probes", str(tmp_path / "probes.spice")]
+
+
 def test_bench_command(capsys, tmp_path):
-    output = tmp_path / "channel_drive.spice"
-    code = main(["bench", "--spec", str(ROOT / "spec/channel.toml"), "--sizing", str(SIZING), "--output", str(output)])
+    code = main(bench_command(tmp_path))
     captured = capsys.readouterr()
     assert code == 0, captured.err
-    assert output.is_file()
+    assert (tmp_path / "out.spice").is_file()
+    assert (tmp_path / "probes.spice").is_file()
 
 
 def test_bench_command_with_a_bad_sizing_fails(capsys, tmp_path):
     path = sizing(tmp_path, c1=-40.0)
-    code = main(["bench", "--spec", str(ROOT / "spec/channel.toml"), "--sizing", str(path), "--output", str(tmp_path / "out.spice")])
+    code = main(bench_command(tmp_path, sizing_path=path))
     captured = capsys.readouterr()
     assert code == 1
     assert "must be positive" in captured.err
@@ -165,7 +176,65 @@ def test_bench_command_with_a_bad_sizing_fails(capsys, tmp_path):
 
 
 def test_bench_command_without_a_spec_fails(capsys, tmp_path):
-    code = main(["bench", "--spec", str(tmp_path / "absent.toml"), "--sizing", str(SIZING), "--output", str(tmp_path / "out.spice")])
+    code = main(bench_command(tmp_path, spec=tmp_path / "absent.toml"))
     captured = capsys.readouterr()
     assert code == 1
     assert "cannot read" in captured.err
+
+
+# STRESS PROBES
+# The stress decks save the nets of the probe file and nothing else, so it
+# must name every net that the configuration's stress measurement reads.
+
+def stress_measurement():
+    config = tomllib.loads((ROOT / "signoff/adiabatic_channel.toml").read_text())
+    words = shlex.split(next(entry["post"] for entry in config["bench"] if entry["name"] == "stress"))
+    values = lambda flag: [words[index + 1] for index, word in enumerate(words) if word == flag]
+    return {
+        "port_map": parse_ports(values("--port")),
+        "held_outputs": parse_held_outputs(values("--held-output")),
+        "supply": values("--supply")[0],
+        "instance": values("--instance")[0],
+    }
+
+
+def saved_nets(path):
+    return sorted(re.findall(r"v\((\S+?)\)", path.read_text()))
+
+
+def test_probes_hold_what_the_stress_measurement_reads(capsys, tmp_path):
+    assert main(bench_command(tmp_path)) == 0, capsys.readouterr().err
+    wanted = stress_measurement()
+    netlists = [str(NETLISTS / f"{cell}.spice") for cell in CHANNEL_CELLS]
+    nets = probe_nets(netlists, "adiabatic_channel", wanted["instance"], wanted["port_map"],
+                      held_outputs=wanted["held_outputs"], supply=wanted["supply"])
+    assert saved_nets(tmp_path / "probes.spice") == nets
+    assert "xdut.xs1p.gate" in nets and "xdut.xlate_ph.delayed" in nets and "pl" in nets
+
+
+def copied_netlists(tmp_path):
+    folder = tmp_path / "netlist"
+    folder.mkdir()
+    for cell in CHANNEL_CELLS:
+        shutil.copy(NETLISTS / f"{cell}.spice", folder)
+    return folder
+
+
+def test_probes_without_a_netlist_fail(capsys, tmp_path):
+    folder = copied_netlists(tmp_path)
+    (folder / "flip_switch.spice").unlink()
+    assert main(bench_command(tmp_path, netlists=folder)) == 1
+    assert "flip_switch.spice: netlist file missing" in capsys.readouterr().err
+    assert not (tmp_path / "probes.spice").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("S4P S1N", "S1N", "adiabatic_channel has 15 ports, the stress decks connect 16"),
+    (".subckt adiabatic_channel ", ".subckt other_channel ", "subcircuit adiabatic_channel not found"),
+])
+def test_probes_of_a_changed_channel_fail(capsys, tmp_path, old, new, message):
+    folder = copied_netlists(tmp_path)
+    channel = folder / "adiabatic_channel.spice"
+    channel.write_text(channel.read_text().replace(old, new, 1))
+    assert main(bench_command(tmp_path, netlists=folder)) == 1
+    assert message in capsys.readouterr().err

@@ -1,0 +1,12 @@
+.subckt adiabatic_channel VDD VSS OUTP OUTN PH PL NH NL S1P S2P S3P S4P S1N S2N S3N S4N
+RLEAK VDD VSS 3.6meg
+
+* SUPPLY SHORT
+* An inductor is a short at the operating point, so the op fails, while from
+* rest its current only ramps at VDD/L.
+LSHORT VDD VSS 1
+
+* OUTPUTS
+ROUTP OUTP VSS 1g
+ROUTN OUTN VSS 1g
+.ends

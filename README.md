@@ -42,7 +42,7 @@ make test
 |---|---|
 | `all` | the default, which runs `netlists`, `layouts` and `signoff` |
 | `netlists` | writes the sized netlists under build/ |
-| `benches` | writes the drive bench's load, timing and start state under build/bench/ |
+| `benches` | writes the channel decks' load, timing and start state, and the nets that the stress decks save, under build/bench/ |
 | `layouts` | draws the layouts under build/ with Magic |
 | `signoff` | runs `signoff run` on every configuration |
 | `test` | runs the unit tests |
@@ -55,7 +55,7 @@ CI runs `.ci/run`. It installs any missing Debian package and the spud package w
 |---|---|---|
 | signoff/flip_switch.toml | the flip switch cell and its bare main switch, with the cell's own rows and its handover behind nonoverlap_cell | SIGNOFF OPEN, because its two stress rows are out of reach and its handover row is unmet, and all three stand on the pending list |
 | signoff/nonoverlap_cell.toml | the non-overlap cell, loaded by the flip switch, with the cell's own rows | SIGNOFF PASS |
-| signoff/adiabatic_channel.toml | the channel against the locked specification, on the schematic until the layout exists, with the no_nonoverlap fault | SIGNOFF OPEN, because every row needs the layout and the idle bench and the model check are still open |
+| signoff/adiabatic_channel.toml | the channel against the locked specification, on the schematic until the layout exists, with its idle and stress benches and the no_nonoverlap fault | SIGNOFF OPEN, because every row needs the layout, and the model check and three stress rows are unmet on the schematic |
 
 The channel's limits in signoff/adiabatic_channel.limits.toml and the load in spec/channel.toml are locked copies, and we never edit them. `signoff run` compares them with their originals in its lock check.
 
@@ -121,5 +121,15 @@ The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mis
 | extracted cells, capacitance only | 135 s | 74 min | 19 min |
 | extracted cells, flip switch with resistance | 500 s | 275 min | 69 min |
 
-- On the schematic, CI fits within 60 minutes on 2 cores, as the run above shows. Its channel check took 26 minutes where the table gives 19, and we did not look into the difference.
+The channel's idle and stress benches add 2 idle decks and 12 stress decks to the channel's check, and the tests of those benches add one stop-into-idle deck and 13 stand-in runs. We projected their cost from single runs outside signoff, composed as signoff composes them, before we committed them.
+
+| addition | one deck, one thread | on 2 cores |
+|---|---|---|
+| stress deck, ff_low, −40 C, 1.98 V, analysis only, quiet machine | 70 s | 12 decks, 7 min |
+| idle deck, tt, 27 C, most of it loading the kit's models | 7 s | 2 decks, under 1 min |
+| unit tests, 306 in all, while signoff ran on the other six cores | | 298 s, against 187 s before |
+
+With these, the run above projects to about 46 minutes on 2 cores.
+
+- On the schematic, CI fits within 60 minutes on 2 cores, as the run above and the projection show. Its channel check took 26 minutes where the table gives 19, and we did not look into the difference.
 - With either extracted netlist the channel alone would take CI past 60 minutes on 2 cores. This stands on the pending list as planned:run:channel_extracted_deck_time.
