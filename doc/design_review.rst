@@ -114,7 +114,7 @@ Issue 6 holds three cases from a second reading of the plan, none of them simula
      - Taking every phase low at the end of plateau + at 1.98 V leaves CS to return about 14 pC to the floating CP, so an output leaves the rails by at least 0.3 V and PL or NH sees about 2.3 V.
      - rule, simulated
      - The channel enters idle only through the stop sequence. The staircase finishes, the short state (PL and NL high) holds for at least 10 µs, and then every phase goes low. The channel stress bench runs this stop after its steady period and holds every device to the stress limits through it.
-     - The channel stress bench, whose warm run ends in the stop sequence, and benches/adiabatic_channel_stop_into_idle.sp, which tests/test_channel_stress.py runs at ff_low, −40 C, 1.98 V. There the stop into idle holds more than 0.3 V above the 1.98 V limit after the stop, as the case predicts, while the warm run with the stop sequence stays at the 2.16 V of C5 at every point. The stress rows are unmet for the reasons of C5 to C7.
+     - The channel stress bench, whose warm run ends in the stop sequence, and benches/adiabatic_channel_stop_into_idle.sp, which tests/test_channel_stress.py runs at ff_low, −40 C, 1.98 V. There the stop into idle holds more than 0.3 V above the 1.98 V limit after the stop, as the case predicts, while the stress bench, whose warm run ends in the stop sequence, reads 2.16 V at most at any point (C5). The stress rows are unmet for the reasons of C5 to C7.
    * - 2
      - The optimiser is rewarded for a short resistor, and a 10-square cell that simulates 1.33 ns at low RC gives about 1.01 ns on silicon at 125 C, which leaves nothing for driver skew after the 1 ns sequencer overlap.
      - fixed in the cell, optimiser not built yet

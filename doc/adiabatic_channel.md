@@ -143,7 +143,7 @@ benches/adiabatic_channel_stress.sp runs the channel through the cases below and
 - vflip_ratio spans 0.6078 to 0.6358, and charge_ratio 0.383 to 0.436. The cold low-RC points are the weak end of Vflip, and the hot fast points the weak end of charge_ratio.
 - The 40 samples at ss_low give vflip_ratio 0.6077 to 0.6113, charge_ratio 0.398 at most, and a pass margin of 1.28% at least, 1.58% on average with a standard deviation of 0.14%.
 - idle_leakage reads 0.019 µA at 1.8 V. The area has no figure yet, because it needs the layout.
-- The slower low-side turn-on of this commit raised charge_ratio at ff_low, 125 C, 1.98 V from 0.430 to 0.436 and charge_model_check from 16.0% to 17.6%, and lowered the largest output dip from 0.232 to 0.198 V. The other figures of the table moved by less than their last digit.
+- The slower low-side turn-on of commit 73f3674 raised charge_ratio at ff_low, 125 C, 1.98 V from 0.430 to 0.436, charge_model_check from 16.0% to 17.6% and no_nonoverlap_charge_ratio from 0.387 to 0.389, lowered the largest charge_ratio of the samples from 0.414 to 0.398, and lowered the largest output dip from 0.232 to 0.198 V, against the CI run of commit 745bf7e and the stress runs before the change. The other drive figures of the table moved by less than their last digit.
 
 ### Stress
 
@@ -159,7 +159,7 @@ tests/test_channel_stress.py ran benches/adiabatic_channel_stop_into_idle.sp at 
 
 ### Second calculation of charge_ratio
 
-charge_model_check compares charge_ratio at tt with SPUD's supply-charge model for the drawn sizes. At tt the channel gives 140.7 pC a period in recycling mode and 368.9 pC in class-D, 0.381. The model gives 118.8 and 361.4 pC, 0.329, so the row reads 16.0% and is unmet. We split the supply in a probe copy of the netlist, with a 0 V source in front of the two high-side pfets, to see where the difference comes from.
+charge_model_check compares charge_ratio at tt with SPUD's supply-charge model for the drawn sizes. In the run named above the channel gives 140.9 pC a period in recycling mode and 364.3 pC in class-D at tt, 0.387. The model gives 118.8 and 361.4 pC, 0.329, so the row reads 17.6% and is unmet. Before the low-side change, in the CI run of commit 745bf7e, class-D took 368.9 pC and the row read 16.0%. On that earlier netlist we split the supply in a probe copy of the netlist, with a 0 V source in front of the two high-side pfets, to see where the difference comes from.
 
 | | recycling | class-D |
 |---|---|---|
