@@ -119,7 +119,7 @@ benches/adiabatic_channel_stress.sp runs the channel through the cases below and
 
 ## Results
 
-`signoff run signoff/adiabatic_channel.toml` on the schematic gave the figures below, in a run on 6 cores of the tree of commit 73f3674. The run ends OPEN, because no row has an extracted figure yet.
+`signoff run signoff/adiabatic_channel.toml` on the schematic gave the figures below, in a run on 6 cores of the tree of commit 73f3674, and identically in the CI run on a clean clone of commit 779fae1. The run ends OPEN, because no row has an extracted figure yet.
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
