@@ -358,10 +358,7 @@ def read_rows(name, numbered_lines, header):
 
 
 def read_text(name):
-    path = Path(name)
-    if not path.is_file():
-        raise StressError(f"{name}: waveform file missing")
-    lines = path.read_text().splitlines()
+    lines = Path(name).read_text().splitlines()
     first = next((index for index, line in enumerate(lines) if line.strip()), None)
     if first is None:
         raise StressError(f"{name}: waveform file is empty")
@@ -404,6 +401,8 @@ def check_finite(name, names, data):
 
 
 def read_waveform(name):
+    if not Path(name).is_file():
+        raise StressError(f"{name}: waveform file missing")
     if str(name).lower().endswith(".raw"):
         return read_raw(name)
     return read_text(name)
@@ -471,10 +470,7 @@ def read_raw_header(name, stream):
 
 
 def read_raw(name):
-    path = Path(name)
-    if not path.is_file():
-        raise StressError(f"{name}: waveform file missing")
-    with path.open("rb") as stream:
+    with Path(name).open("rb") as stream:
         kind, names, points = read_raw_header(name, stream)
         offset = stream.tell()
         if kind == "binary":

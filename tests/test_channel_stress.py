@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 
 from bench_runner import BENCHES, ROOT, post_command, read_figures, run_bench, run_command
+from spud.bench import drive_parameters
+from spud.cli import spice_value
 from spud.stress import read_waveform
 
 STRESS_DECK = BENCHES / "adiabatic_channel_stress.sp"
@@ -20,13 +22,13 @@ PHASES = ("ph", "pl", "nh", "nl", "s1p", "s2p", "s3p", "s4p", "s1n", "s2n", "s3n
 DRIVE_PHASES = tuple(phase for phase in PHASES if phase not in ("pl", "nl"))
 
 
+# The drive timing as spud bench writes it, and the deck's own instants
 def bench_parameters():
-    text = (ROOT / "build" / "bench" / "channel_drive.spice").read_text()
-    text += (BENCHES / "adiabatic_channel_sequencer.spice").read_text()
-    values = {}
-    for name, value in re.findall(r"(?m)^\.param (\w+)=([-+0-9.eE]+[a-z]?)\s", text):
-        scale = {"u": 1e-6, "n": 1e-9}.get(value[-1], 1)
-        values[name] = float(value.rstrip("un")) * scale
+    values = drive_parameters(ROOT / "spec" / "channel.toml", ROOT / "design" / "sizing.toml")
+    text = (BENCHES / "adiabatic_channel_sequencer.spice").read_text()
+    for name, value in re.findall(r"(?m)^\.param (\w+)=(\S+)\s", text):
+        if not value.startswith("{"):
+            values[name] = spice_value(value)
     return values
 
 

@@ -41,7 +41,7 @@ We chose the sizes below with short runs of the drive deck, outside signoff, at 
 - **Capacitor 4.** An nfet of 50 µm and one of 100 µm gave the same Vflip/VDD at ss_low, −40 C, 1.62 V, 0.6100 and 0.6100, so capacitor 4 takes 50 µm.
 - **High side width.** The bench's class-D mode turns PH and NL on together. When the pfet is much weaker than the nfet, the nfet pulls its output down first and drags the floating load's other end below VSS, where it can turn on the off nfet switches of the capacitors. With a 100 µm pfet that end reached −0.88 V at tt and class-D charge drifted 3.2% a period. A 500 µm pfet of 0.15 µm brought it to −0.08 V at tt. The final 600 µm pfet of 0.18 µm leaves −0.46 V at tt, and class-D charge drifts 0.1% at most over the 24 points, but the excursion remains an open point.
 - **Pfet length.** At ff, 125 C and 1.98 V a pfet_01v8 of 0.15 µm leaks 0.18 µA per µm with its gate off, against 1.2 nA at 0.18 µm, and the off high-side pfet alone took 91 µA. That charge costs both modes alike and took charge_ratio to 0.573 at ff_low, 125 C, 1.98 V. With 0.18 µm pfets in the channel, widened from 500 to 600 µm on the high side, it read 0.458.
-- **Low-side turn-on.** We took this one with runs of the stress and drive decks. When PL turns on at the end of the discharge staircase, it takes OUTP from the level of capacitor 4 to VSS, and the current of that last step flows through CP and NL, which holds OUTN. With equal low sides the held output then dips by about a third of that level, 0.232 V at ff_low, 125 C, 1.98 V with a 20 µm pull-up in the low-side driver. A weaker pull-up turns the low side on more slowly and spreads the step. In runs of the stress and drive decks at that point, composed as signoff composes them, a pull-up of 4, 8, 12 and 20 µm gave a dip of 0.193, 0.198, 0.215 and 0.232 V and a charge_ratio of 0.453, 0.436, 0.431 and 0.430. Class-D mode draws less charge with the slower low side, 411 pC a period at 4 µm against 434 pC at 20 µm, which raises the ratio. The driver now has an 8 µm pull-up.
+- **Low-side turn-on.** We took this one with runs of the stress and drive decks. When PL turns on at the end of the discharge staircase, it takes OUTP from the level of capacitor 4 to VSS, and the current of that last step flows through CP and NL, which holds OUTN. With equal low sides the held output then dips by about a third of that level, 0.232 V at ff_low, 125 C, 1.98 V with a 20 µm pull-up in the low-side driver. A weaker pull-up turns the low side on more slowly and spreads the step. In runs of the stress and drive decks at that point, composed as signoff composes them, a pull-up of 4, 8, 12 and 20 µm gave a dip of 0.193, 0.198, 0.215 and 0.232 V and a charge_ratio of 0.453, 0.436, 0.431 and 0.430. Class-D mode draws less charge with the slower low side, 411 pC a period at 4 µm against 433 pC at 20 µm, which raises the ratio. The driver now has an 8 µm pull-up.
 - **Non-overlap cell output.** The drive pfet of each nonoverlap_cell holds OUT low while its phase is low, and at 0.15 µm it leaked 1.5 µA per cell at the same point. It is now 0.18 µm long, and charge_ratio there reads 0.430. nonoverlap_cell still ends SIGNOFF PASS (its rising delay now spans 1.692 to 3.337 ns, its hot derated delay is 1.380 ns at least, and its area is 210.9 µm²).
 
 ## Drive bench
