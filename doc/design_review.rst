@@ -245,8 +245,8 @@ The drive bench found the first four cases below on the schematic, and the chann
      - The charge_ratio row at its hot points.
    * - C3
      - In class-D mode the two sides of a pair do not turn on together at every corner, so the floating load drags an output up to 0.67 V below VSS or 0.46 V above VDD.
-     - open
-     - The high side is sized against the low side at tt. No row covers the excursion.
+     - open, worse since C8
+     - The high side is sized against the low side at tt. No row covers the excursion. The slower low-side turn-on of C8 took it to 1.05 V above VDD at fs_low, 125 C, 1.98 V in a probe outside signoff.
      - planned:bench:classd_excursion on the pending list. The channel stress bench runs the recycling mode only.
    * - C4
      - The extracted cells take Vflip/VDD under 0.60 and its drift over 0.5% at ss_low, −40 C, 1.62 V, and make the deck 3.5 to 13 times slower.
@@ -271,5 +271,5 @@ The drive bench found the first four cases below on the schematic, and the chann
    * - C8
      - The largest output dip is not the first discharge step that M3 names. It comes when PL turns on at the end of the discharge staircase and takes OUTP from the level of capacitor 4 to VSS while NL holds OUTN, and it reached 0.232 V at ff_low, 125 C, 1.98 V.
      - fixed
-     - The low-side driver's pull-up is 8 µm instead of 20 µm, so the low side turns on more slowly. The dip is 0.198 V at worst, and charge_ratio rose to 0.436 at that point, because class-D mode draws less charge with the slower low side.
+     - The low-side driver's pull-up is 8 µm instead of 20 µm, so the low side turns on more slowly. The dip is 0.198 V at worst, and charge_ratio rose to 0.436 at that point, because class-D mode draws less charge with the slower low side. The class-D excursion of C3 grew with it.
      - output_dip at all 12 points and charge_ratio at all 24.

@@ -41,7 +41,7 @@ We chose the sizes below with short runs of the drive deck, outside signoff, at 
 - **Capacitor 4.** An nfet of 50 µm and one of 100 µm gave the same Vflip/VDD at ss_low, −40 C, 1.62 V, 0.6100 and 0.6100, so capacitor 4 takes 50 µm.
 - **High side width.** The bench's class-D mode turns PH and NL on together. When the pfet is much weaker than the nfet, the nfet pulls its output down first and drags the floating load's other end below VSS, where it can turn on the off nfet switches of the capacitors. With a 100 µm pfet that end reached −0.88 V at tt and class-D charge drifted 3.2% a period. A 500 µm pfet of 0.15 µm brought it to −0.08 V at tt. The final 600 µm pfet of 0.18 µm leaves −0.46 V at tt, and class-D charge drifts 0.1% at most over the 24 points, but the excursion remains an open point.
 - **Pfet length.** At ff, 125 C and 1.98 V a pfet_01v8 of 0.15 µm leaks 0.18 µA per µm with its gate off, against 1.2 nA at 0.18 µm, and the off high-side pfet alone took 91 µA. That charge costs both modes alike and took charge_ratio to 0.573 at ff_low, 125 C, 1.98 V. With 0.18 µm pfets in the channel, widened from 500 to 600 µm on the high side, it read 0.458.
-- **Low-side turn-on.** We took this one with runs of the stress and drive decks. When PL turns on at the end of the discharge staircase, it takes OUTP from the level of capacitor 4 to VSS, and the current of that last step flows through CP and NL, which holds OUTN. With equal low sides the held output then dips by about a third of that level, 0.232 V at ff_low, 125 C, 1.98 V with a 20 µm pull-up in the low-side driver. A weaker pull-up turns the low side on more slowly and spreads the step. In runs of the stress and drive decks at that point, composed as signoff composes them, a pull-up of 4, 8, 12 and 20 µm gave a dip of 0.193, 0.198, 0.215 and 0.232 V and a charge_ratio of 0.453, 0.436, 0.431 and 0.430. Class-D mode draws less charge with the slower low side, 411 pC a period at 4 µm against 433 pC at 20 µm, which raises the ratio. The driver now has an 8 µm pull-up.
+- **Low-side turn-on.** We took this one with runs of the stress and drive decks. When PL turns on at the end of the discharge staircase, it takes OUTP from the level of capacitor 4 to VSS, and the current of that last step flows through CP and NL, which holds OUTN. With equal low sides the held output then dips by about a third of that level, 0.232 V at ff_low, 125 C, 1.98 V with a 20 µm pull-up in the low-side driver. A weaker pull-up turns the low side on more slowly and spreads the step. In runs of the stress and drive decks at that point, composed as signoff composes them, a pull-up of 4, 8, 12 and 20 µm gave a dip of 0.193, 0.198, 0.215 and 0.232 V and a charge_ratio of 0.453, 0.436, 0.431 and 0.430. Class-D mode draws less charge with the slower low side, 411 pC a period at 4 µm against 433 pC at 20 µm, which raises the ratio. The driver now has an 8 µm pull-up. The slower low side also lets class-D mode take an output much further past VDD, which we take to be PH lifting its output, and through CP the other output that sat at VDD, before NL pulls that one down. We did not look at the waveforms. Probes of the drive deck with the extreme values of each output over the last class-D period, composed like the runs above, gave 1.04 V above VDD at sf_low, −40 C, 1.62 V and 1.05 V above VDD at fs_low, 125 C, 1.98 V with the 8 µm pull-up, against 0.09 V and 0.46 V with 20 µm. No row covers class-D mode, and this stands on the pending list.
 - **Non-overlap cell output.** The drive pfet of each nonoverlap_cell holds OUT low while its phase is low, and at 0.15 µm it leaked 1.5 µA per cell at the same point. It is now 0.18 µm long, and charge_ratio there reads 0.430. nonoverlap_cell still ends SIGNOFF PASS (its rising delay now spans 1.692 to 3.337 ns, its hot derated delay is 1.380 ns at least, and its area is 210.9 µm²).
 
 ## Drive bench
@@ -193,7 +193,7 @@ We ran one drive deck at ss_low, −40 C, 1.62 V on one thread. The extracted ve
 
 ## Open points
 
-- In class-D mode the two sides of a pair do not turn on together at every corner, and the floating load drags an output up to 0.67 V below VSS at sf_low, −40 C, 1.62 V, or 0.46 V above VDD at fs_low, 125 C, 1.98 V. The stress bench runs recycling mode only, so no row sees it, and it stands on the pending list.
+- In class-D mode the two sides of a pair do not turn on together at every corner, and the floating load drags an output past a rail. With the 20 µm pull-up it reached 0.68 V below VSS at sf_low, −40 C, 1.62 V and 0.46 V above VDD at fs_low, 125 C, 1.98 V. The 8 µm pull-up took it to 1.04 and 1.05 V above VDD at those two points, as the section on choices says, and we did not probe the other 22 again. The stress bench runs recycling mode only, so no row sees it, and it stands on the pending list.
 - channel_stress, channel_stress_peak and junction_forward_bias are unmet on the schematic at all 12 points, for the three causes under Results. We made no attempt at them in this issue. A dummy switch against the low sides' turn-off charge, a stronger restore inverter in nonoverlap_cell and a well for XCHARGE that follows the higher of VDD and BOOST_TOP are the ways in that we see, and the held row cannot be met while a held output may dip at all.
 - output_dip reads 0.198 V at ff_low, 125 C, 1.98 V against its 0.2 V limit. The stress figures are printed to the millivolt, the solver's resolution, so that margin is about one printed step.
 - The stress decks save the nets that `spud bench` lists from the schematic netlists. An extracted channel with other inner nets will fail its stress measurement until the list comes from the netlist that the run simulates.
