@@ -22,29 +22,45 @@ VCAP_B cap_b 0 {0.85*vdd}
 VOUT_B out_b 0 {0.85*vdd-step}
 XSWITCH_B cap_b out_b en_b vdd 0 flip_switch
 
+* TWINS WITH NO VOLTAGE ACROSS
+* A moving gate couples into OUT through the switch's overlap capacitance, and
+* B's gate rising to VDD put more current into OUT than a tenth of B's
+* conductance before B conducted at all. Each twin sees the same gate but no
+* voltage across, so its OUT current is that coupling alone, and the deck takes
+* it away from its switch's current.
+XCELL_A_TWIN in_a en_a_twin vdd 0 nonoverlap_cell
+VCAP_A_TWIN cap_a_twin 0 {0.85*vdd}
+VOUT_A_TWIN out_a_twin 0 {0.85*vdd}
+XSWITCH_A_TWIN cap_a_twin out_a_twin en_a_twin vdd 0 flip_switch
+XCELL_B_TWIN in_b en_b_twin vdd 0 nonoverlap_cell
+VCAP_B_TWIN cap_b_twin 0 {0.85*vdd}
+VOUT_B_TWIN out_b_twin 0 {0.85*vdd}
+XSWITCH_B_TWIN cap_b_twin out_b_twin en_b_twin vdd 0 flip_switch
+
 * TEMPERATURE DERATING OF XHIGH_PO
 .include $ROOT/benches/xhigh_po_derating.spice
 
 * SOLVER
-* Steps follow the edges, as in the other flip switch benches.
+* Steps follow the edges, as in the other flip switch benches, under a 50 ps
+* ceiling.
 .option klu trtol=1
 
 .control
 set num_threads=1
-tran 20p 26n
+tran 50p 26n
 let half = 0.5*v(vdd)
 meas tran factor find v(hot) at=1n
 
 * A OFF
 * A is off once its conductance falls to a tenth of its value just before B
 * rises, and B is on once it reaches a tenth of its value at the end.
-let conductance_a = abs(i(vout_a))/0.01
+let conductance_a = abs(i(vout_a) - i(vout_a_twin))/0.01
 meas tran a_value find conductance_a at=11.9n
 let a_tenth = 0.1*a_value
 meas tran a_off when conductance_a=a_tenth fall=last
 
 * B ON
-let conductance_b = abs(i(vout_b))/0.01
+let conductance_b = abs(i(vout_b) - i(vout_b_twin))/0.01
 meas tran b_value find conductance_b at=25.9n
 let b_tenth = 0.1*b_value
 meas tran b_on when conductance_b=b_tenth rise=1 from=12n

@@ -13,6 +13,14 @@ VCAP cap 0 {fraction*vdd}
 VOUT out 0 {fraction*vdd-step}
 XDUT cap out en vdd 0 flip_switch
 
+* TWIN WITH NO VOLTAGE ACROSS
+* The gate's edges couple into OUT through the main switch's overlap
+* capacitance. The twin's OUT current is that coupling alone, and the deck takes
+* it away from the cell's current before it times the turn-on and turn-off.
+VCAP_TWIN cap_twin 0 {fraction*vdd}
+VOUT_TWIN out_twin 0 {fraction*vdd}
+XTWIN cap_twin out_twin en vdd 0 flip_switch
+
 * BARE MAIN NFET, GATE HELD AT THE BOOSTED VOLTAGE
 VBARE_CAP bare_cap 0 {0.5*vdd}
 VBARE_OUT bare_out 0 {0.5*vdd-step}
@@ -37,7 +45,7 @@ foreach level 0.15 0.3 0.5 0.7 0.85
   alterparam fraction = $level
   reset
   tran 100p 13n
-  let conductance = abs(i(vout))/0.01
+  let conductance = abs(i(vout) - i(vout_twin))/0.01
   meas tran ron_final find conductance at=8.5n
   meas tran gate_final find v(xdut.gate) at=8.5n
   meas tran enable_half when v(en)=0.5*v(vdd) rise=1

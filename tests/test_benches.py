@@ -72,6 +72,17 @@ def test_resistance_by_hand(bench):
     assert run.figures["gate_half_v"] == pytest.approx(1.8 * (1 - spread * math.exp(-READ_NS / 1.0)), abs=1e-4)
 
 
+def test_resistance_counts_conduction_and_not_coupling(bench):
+    run = bench("resistance", "resistance_coupled")
+    assert not run.errors, run.errors
+
+    # the rising stand-in with 50 fF from the gate to each side, which put 0.07
+    # to 0.09 mA into OUT where a tenth of the on current is 0.05 to 0.09 mA
+    assert run.figures["ron_ohm"] == pytest.approx(18.5, rel=1e-3)
+    assert run.figures["turn_on_ns"] == pytest.approx(turn_on_ns(1.14), abs=0.005)
+    assert run.figures["turn_off_ns"] == pytest.approx(turn_off_ns(1.14), abs=0.005)
+
+
 # Resistance in ohm and gate delay in ns against CAP over VDD, as in the stand-ins.
 LAWS = {
     "resistance_rising": (lambda level: 10 + 10 * level, lambda level: 1.2 - 0.4 * level),
@@ -161,6 +172,17 @@ def test_handover_by_hand(tmp_path):
     assert run.figures["turn_on_ns"] == pytest.approx(1.5 + 0.2 * math.log(1 / 0.9), abs=0.005)
     assert run.figures["handover_gap_ns"] == pytest.approx(handover_gap_ns(1.5), abs=0.005)
     assert run.figures["hot_handover_gap_ns"] == pytest.approx(run.figures["handover_gap_ns"], abs=1e-6)
+
+
+def test_handover_counts_conduction_and_not_coupling(tmp_path):
+    run = run_bench(HANDOVER, HANDOVER_CASES / "coupled.spice", tmp_path)
+    assert not run.errors, run.errors
+
+    # 50 fF from the gate to each side put up to 0.43 mA into OUT, where a
+    # tenth of the on current is 0.1 mA, and the figures stay those by hand
+    assert run.figures["turn_off_ns"] == pytest.approx(0.2 * math.log(10), abs=0.005)
+    assert run.figures["turn_on_ns"] == pytest.approx(1.5 + 0.2 * math.log(1 / 0.9), abs=0.005)
+    assert run.figures["handover_gap_ns"] == pytest.approx(handover_gap_ns(1.5), abs=0.005)
 
 
 def test_handover_just_past_the_limit(tmp_path):
