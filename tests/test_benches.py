@@ -154,7 +154,8 @@ def test_stress_without_inner_nodes_fails(bench):
 # The stand-in switch's gate follows EN through 0.2 ns. It falls to a tenth
 # 0.2 ln 10 = 0.4605 ns after EN falls and rises to a tenth 0.2 ln(1/0.9) =
 # 0.0211 ns after EN rises. B's phase rises 1 ns before A's falls, so the gap
-# is the stand-in delay t - 1 - 0.4605 + 0.0211 ns.
+# is the stand-in delay t - 1 - 0.4605 + 0.0211 ns. The deck runs A at 0.308
+# and B at 0.463 of VDD, then the other way round.
 
 HANDOVER = BENCHES / "flip_switch_handover.sp"
 HANDOVER_CASES = CASES.parent / "handover"
@@ -164,8 +165,11 @@ def handover_gap_ns(delay_ns):
     return delay_ns - 1 - 0.2 * math.log(10) + 0.2 * math.log(1 / 0.9)
 
 
-def test_handover_by_hand(tmp_path):
-    run = run_bench(HANDOVER, HANDOVER_CASES / "clear.spice", tmp_path)
+# The coupled stand-in adds 50 fF from the gate to each side, which put up to
+# 0.43 mA into OUT where a tenth of the on current is 0.1 mA.
+@pytest.mark.parametrize("cell", ["clear", "coupled"])
+def test_handover_by_hand(tmp_path, cell):
+    run = run_bench(HANDOVER, HANDOVER_CASES / f"{cell}.spice", tmp_path)
     assert not run.errors, run.errors
 
     assert run.figures["turn_off_ns"] == pytest.approx(0.2 * math.log(10), abs=0.005)
@@ -174,15 +178,35 @@ def test_handover_by_hand(tmp_path):
     assert run.figures["hot_handover_gap_ns"] == pytest.approx(run.figures["handover_gap_ns"], abs=1e-6)
 
 
-def test_handover_counts_conduction_and_not_coupling(tmp_path):
-    run = run_bench(HANDOVER, HANDOVER_CASES / "coupled.spice", tmp_path)
+# Gate time constant in ns against CAP over VDD, as in the stand-ins.
+GATE_LAWS = {
+    "delay_rises_with_level": lambda level: 0.2 * (1 + 3 * (level - 0.4)),
+    "delay_falls_with_level": lambda level: 0.2 * (1 - 3 * (level - 0.4)),
+}
+PAIRS = ((0.308, 0.463), (0.463, 0.308))
+
+
+def pair_gap_ns(tau_off, tau_on):
+    return 1.5 - 1 - tau_off * math.log(10) + tau_on * math.log(1 / 0.9)
+
+
+# rises: pair 2 is worst, 0.5 - 0.2378 ln 10 + 0.1448 ln(1/0.9) = -0.032 ns
+# falls: pair 1 is worst, 0.5 - 0.2552 ln 10 + 0.1622 ln(1/0.9) = -0.071 ns
+@pytest.mark.parametrize("cell, worst", [("delay_rises_with_level", 2), ("delay_falls_with_level", 1)])
+def test_handover_takes_the_worst_pair(tmp_path, cell, worst):
+    tau = GATE_LAWS[cell]
+    gaps = [pair_gap_ns(tau(off), tau(on)) for off, on in PAIRS]
+    assert gaps.index(min(gaps)) + 1 == worst
+
+    run = run_bench(HANDOVER, HANDOVER_CASES / f"{cell}.spice", tmp_path)
     assert not run.errors, run.errors
 
-    # 50 fF from the gate to each side put up to 0.43 mA into OUT, where a
-    # tenth of the on current is 0.1 mA, and the figures stay those by hand
-    assert run.figures["turn_off_ns"] == pytest.approx(0.2 * math.log(10), abs=0.005)
-    assert run.figures["turn_on_ns"] == pytest.approx(1.5 + 0.2 * math.log(1 / 0.9), abs=0.005)
-    assert run.figures["handover_gap_ns"] == pytest.approx(handover_gap_ns(1.5), abs=0.005)
+    off, on = PAIRS[worst - 1]
+    assert run.figures["handover_pair"] == worst
+    assert run.figures["hot_handover_gap_ns"] == pytest.approx(min(gaps), abs=0.005)
+    assert run.figures["turn_off_ns"] == pytest.approx(tau(off) * math.log(10), abs=0.005)
+    assert run.figures["turn_on_ns"] == pytest.approx(1.5 + tau(on) * math.log(1 / 0.9), abs=0.005)
+    assert run.figures["hot_handover_gap_ns"] < 0
 
 
 def test_handover_just_past_the_limit(tmp_path):
