@@ -42,8 +42,8 @@ XSWITCH_B_TWIN cap_b_twin out_b_twin en_b_twin vdd 0 flip_switch
 .include $ROOT/benches/xhigh_po_derating.spice
 
 * SOLVER
-* Steps follow the edges, as in the other flip switch benches, under a 50 ps
-* ceiling.
+* Steps follow the edges, as in the other flip switch benches, under the
+* resistance bench's 100 ps ceiling.
 .option klu trtol=1
 
 .control
@@ -71,7 +71,7 @@ while pair < length(levels_a)
   alterparam level_a = $&value_a
   alterparam level_b = $&value_b
   reset
-  tran 50p 26n
+  tran 100p 26n
   let half = 0.5*v(vdd)
   meas tran factor find v(hot) at=1n
 
