@@ -181,12 +181,12 @@ The changes above had one design review, which took only the plan, the netlist t
    * - R3
      - The switch takes 0.4 to 1.0 ns to turn off after EN falls, which the plan's non-overlap budget does not count.
      - serious
-     - Measured and open. The non-overlap time must cover the 1 ns sequencer overlap, the turn-off lag of the flip switch and the hot derating together. The handover bench of flip_switch puts two switches behind their own nonoverlap_cell and finds the previous switch still above a tenth of its conductance when the next one reaches a tenth, at 14 of the 24 points once derated and 9 as simulated, since the output pfet of nonoverlap_cell became 0.18 µm long. nonoverlap_cell has about 0.2 ns left under its 3.5 ns ceiling at ss_high, so the fix belongs to the flip switch's turn-off.
-     - The handover row of flip_switch, −0.68 ns at worst at ss_low, 125 C, 1.62 V, on the pending list.
+     - Measured and met. The non-overlap time must cover the 1 ns sequencer overlap, the turn-off lag of the flip switch and the hot derating together. The handover bench of flip_switch puts two switches behind their own nonoverlap_cell. It first read the row as unmet at 14 of the 24 points, because it counted the current that a moving gate couples into OUT as conduction. A twin of each switch with no voltage across now takes that coupling out, in the resistance bench too, and the bench runs the channel's two handovers between capacitors 3 and 2, where a lower level makes the gap smaller. XSLOW's nfet went from 0.42 to 1.0 µm, so that the stack engages sooner, and the resistance bench's turn_off_ns is now 0.43 to 0.83 ns on the extracted cell. The sooner stack puts up to 0.19 V more across XCASCODE when a switch of capacitor 1 turns off in the channel.
+     - The handover row of flip_switch, 0.237 ns at worst at sf_low, 125 C, 1.98 V, in the sign-off run of commit 2aa6df0. The coupled and level-dependent stand-ins of the bench tests. The handovers with capacitor 4's nfet and the H-bridge, on the pending list.
    * - R4
      - Each on and off cycle takes 0.4 to 0.8 pC from CAP and OUT, mostly a crowbar through XTRACK while XCLEAR pulls the bottom plate down, which costs about 0.01 to 0.025 of Vflip/VDD.
      - serious
-     - Kept and measured. The resistance bench prints use_charge_pc. Cutting XTRACK at EN fall needs a boosted control of its own, and we did not try it in this issue. SPUD's charge balance takes this charge per use through ``spud model --switch-charge``. With the schematic's 0.725 pC at ss_low, −40 C, 1.62 V on capacitors 2 and 3 it lowers Vflip/VDD from 0.6667 to 0.6443 at x = 1.
+     - Kept and measured. The resistance bench prints use_charge_pc, 0.64 to 1.17 pC on the extracted cell at commit 2aa6df0, since the sooner stack of R3 cut it from 0.76 to 1.41 pC. Cutting XTRACK at EN fall needs a boosted control of its own, and we did not try it. SPUD's charge balance takes this charge per use through ``spud model --switch-charge``. With the schematic's 0.725 pC at ss_low, −40 C, 1.62 V on capacitors 2 and 3 it lowers Vflip/VDD from 0.6667 to 0.6443 at x = 1.
      - use_charge_pc of the resistance bench and the switch-charge tests of the SPUD models. The channel's vflip_ratio and charge_ratio rows, on the pending list.
    * - R5
      - If VDD collapses while a flip phase is high, GATE stays boosted with the stack unpowered and devices hold 2.5 to 2.6 V.
@@ -201,8 +201,8 @@ The changes above had one design review, which took only the plan, the netlist t
    * - R7
      - XCASCODE holds CAP + boost − (VDD − Vt), 1.93 V at CAP = 0.85 VDD, and exceeds 1.98 V above about 0.88 VDD.
      - minor
-     - A rule in the design notes. CAP stays at or below 0.85 VDD, which equal capacitors meet with margin. An unequal split from the optimiser must keep to it.
-     - The optimiser constraint, on the pending list.
+     - A rule in the design notes. CAP stays at or below 0.85 VDD, which equal capacitors meet with margin. An unequal split from the optimiser must keep to it. The rule holds the settled voltage only. At turn-off with CAP near 0.8 VDD, the channel's stress decks put 2.08 to 2.29 V across XCASCODE for a moment, which the cell's stress bench does not reach.
+     - The optimiser constraint and the missing high-CAP turn-off case of the cell's stress bench, both on the pending list. The channel's channel_stress_peak row.
    * - R8
      - If EN is already high when VDD ramps up, BOOST_BOTTOM floats and the switch stays off until EN goes low.
      - minor

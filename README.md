@@ -53,7 +53,7 @@ CI runs `.ci/run`. It installs any missing Debian package and the spud package w
 
 | configuration | block | expected last line |
 |---|---|---|
-| signoff/flip_switch.toml | the flip switch cell and its bare main switch, with the cell's own rows and its handover behind nonoverlap_cell | SIGNOFF OPEN, because its two stress rows are out of reach and its handover row is unmet, and all three stand on the pending list |
+| signoff/flip_switch.toml | the flip switch cell and its bare main switch, with the cell's own rows and its handover behind nonoverlap_cell | SIGNOFF OPEN, because its two stress rows are out of reach and stand on the pending list |
 | signoff/nonoverlap_cell.toml | the non-overlap cell, loaded by the flip switch, with the cell's own rows | SIGNOFF PASS |
 | signoff/adiabatic_channel.toml | the channel against the locked specification, on the schematic until the layout exists, with its idle and stress benches and the no_nonoverlap fault | SIGNOFF OPEN, because every row needs the layout, and the model check and three stress rows are unmet on the schematic |
 
@@ -104,12 +104,12 @@ We ran `.ci/run` on a clean clone at commit 779fae1, with an empty HOME, pinned 
 | spec check of `signoff run signoff/flip_switch.toml` | 362 s | |
 | spec check of `signoff run signoff/nonoverlap_cell.toml` | 62 s | |
 | spec check of `signoff run signoff/adiabatic_channel.toml`, on the schematic | 39 min | |
-| one extracted flip_switch resistance deck, ss_low, −40 C, 1.62 V, one thread, at commit 67e835e | | 15 s |
+| one extracted flip_switch resistance deck with its twin, ss_low, −40 C, 1.62 V, one thread, at commit 2aa6df0 | | 11 s |
 | one extracted flip_switch stress deck, ss_low, −40 C, 1.98 V, nine turn-ons, one thread, at commit 67e835e | | 23 s |
-| one extracted flip_switch handover deck, ss_low, 125 C, 1.62 V, one thread | | 14 s |
+| one extracted flip_switch handover deck, two level pairs with twins, ss_low, 125 C, 1.62 V, one thread, at commit 2aa6df0 | | 14 s |
 | one extracted nonoverlap_cell delay deck, ff_low, 125 C, 1.98 V, one thread | | 7 s |
 
-The flip switch runs 73 extracted decks in all (24 resistance, 24 stress, 24 handover and one leakage), and the non-overlap cell 26 (25 delay and one static). The design notes "Flip switch", section "Solver settings and cost", compare the figures before and after the solver settings that brought its sign-off from 70 to 12 to 15 processor minutes, before the handover bench came.
+The flip switch runs 73 extracted decks in all (24 resistance, 24 stress, 24 handover and one leakage), and the non-overlap cell 26 (25 delay and one static). The resistance and handover decks carry a twin of each flip switch, and each handover deck runs two level pairs. The design notes "Flip switch", section "Solver settings and cost", compare the figures before and after the solver settings that brought its sign-off from 70 to 12 to 15 processor minutes, before the handover bench came, and section "Cost of the twins and the level pairs" gives 699 processor seconds at commit 40c305c and 897 s at commit 2aa6df0 on 8 cores.
 
 ### The channel's share
 

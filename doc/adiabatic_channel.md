@@ -59,7 +59,7 @@ benches/adiabatic_channel_drive.sp runs the channel in recycling mode and then, 
 ### Recycling mode
 
 - Each recycling phase rises 1 ns before the phase it follows falls, the overlap that the sequencer allows. Edges take 0.1 ns.
-- The run starts in the short state and first drives OUTP through the charge staircase of the steady state from a bench source, through a bench switch of 1 Ω, while S4P to S1P close in turn. Each capacitor so starts near its level through its own switch, and no `.ic` is set inside the channel. Each level holds until 2 ns after the phase before has fallen, because a flip switch takes up to 1.8 ns to let go.
+- The run starts in the short state and first drives OUTP through the charge staircase of the steady state from a bench source, through a bench switch of 1 Ω, while S4P to S1P close in turn. Each capacitor so starts near its level through its own switch, and no `.ic` is set inside the channel. Each level holds until 2 ns after the phase before has fallen, because the handover bench of that time read up to 1.8 ns for a flip switch to let go.
 - The levels are SPUD's ideal ones times 0.925. The switches' charge per use, the low-RC MiM and the overlap leave the simulated staircase 6 to 9% under the ideal levels, and a start that far off needs two more periods to settle. In a six-period run of an earlier state of the netlist at ss_low, −40 C, 1.62 V, Vflip drifted 0.61% between the second and third periods from the ideal levels, and 0.15% from levels 0.92 times as high.
 - Three periods follow. Each runs from one PH rise to the next, and the deck measures the last two.
 
@@ -119,39 +119,40 @@ benches/adiabatic_channel_stress.sp runs the channel through the cases below and
 
 ## Results
 
-`signoff run signoff/adiabatic_channel.toml` on the schematic gave the figures below, in a run on 6 cores of the tree of commit 73f3674, and identically in the CI run on a clean clone of commit 779fae1. The run ends OPEN, because no row has an extracted figure yet.
+`signoff run signoff/adiabatic_channel.toml` on the schematic gave the figures below, in a run on 6 cores of the tree of commit 2c87381, whose flip switch has the 1.0 µm XSLOW nfet that the design notes "Flip switch" describe under the handover. The run ends OPEN, because no row has an extracted figure yet. The figures before that change come from the run of commit 73f3674 and the CI run on a clean clone of commit 779fae1, which agreed.
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
-| vflip_ratio | at least 0.60 | 0.6078 | sf_low, −40 C, 1.62 V |
-| steady_state | at most 0.5% | 0.31% | sf_low, −40 C, 1.62 V |
-| charge_steady_state | at most 0.5% | 0.24% | ss_low, −40 C, 1.98 V |
-| charge_ratio | at most 0.45 | 0.436 | ff_low, 125 C, 1.98 V |
+| vflip_ratio | at least 0.60 | 0.6119 | sf_low, −40 C, 1.62 V |
+| steady_state | at most 0.5% | 0.28% | ss_high, 125 C, 1.62 V |
+| charge_steady_state | at most 0.5% | 0.29% | ss_high, 125 C, 1.62 V |
+| charge_ratio | at most 0.45 | 0.434 | ff_low, 125 C, 1.98 V |
 | yield, 40 samples | at least 0.95 | 1.0, every sample passes | ss_low |
 | idle_leakage | at most 1 µA | 0.029 µA | tt, 27 C, 1.98 V |
-| vflip_model_error | at most 10% | 6.2% | tt |
-| charge_model_check | at most 10% | 17.6%, missed | tt |
+| vflip_model_error | at most 10% | 5.5% | tt |
+| charge_model_check | at most 10% | 16.8%, missed | tt |
 | idle_op_check | at most 10% | 0.31% | tt, 27 C, 1.98 V |
 | channel_stress | at most 1.98 V | 2.160 V, missed at all 12 points | ff_low, −40 C |
-| channel_stress_peak | at most 1.98 V | 2.228 V, missed at all 12 points | sf_low, −40 C |
-| junction_forward_bias | at most 0.3 V | 0.586 V, missed at all 12 points | sf_low, −40 C |
-| output_dip | at most 0.2 V | 0.198 V | ff_low, 125 C |
+| channel_stress_peak | at most 1.98 V | 2.286 V, missed at all 12 points | ss_high, −40 C |
+| junction_forward_bias | at most 0.3 V | 0.587 V, missed at all 12 points | sf_low, −40 C |
+| output_dip | at most 0.2 V | 0.199 V | ff_low, 125 C |
 | efficiency_vs_equation, stretch | at most 15% | 34.1 to 45.7%, missed | every point |
-| no_nonoverlap_charge_ratio | at most 0.45 | 0.389 | ff_low, −40 C, 1.98 V |
+| no_nonoverlap_charge_ratio | at most 0.45 | 0.387 | ff_low, −40 C, 1.98 V |
 
 - The stress rows are taken at 1.98 V only, at −40 and 125 C.
-- vflip_ratio spans 0.6078 to 0.6358, and charge_ratio 0.383 to 0.436. The cold low-RC points are the weak end of Vflip, and the hot fast points the weak end of charge_ratio.
-- The 40 samples at ss_low give vflip_ratio 0.6077 to 0.6113, charge_ratio 0.398 at most, and a pass margin of 1.28% at least, 1.58% on average with a standard deviation of 0.14%.
+- vflip_ratio spans 0.6119 to 0.6416, and charge_ratio 0.380 to 0.434. The cold low-RC points are the weak end of Vflip, and the hot fast points the weak end of charge_ratio.
+- The 40 samples at ss_low give vflip_ratio 0.6148 to 0.6173, charge_ratio 0.396 at most, and a pass margin of 2.46% at least, 2.63% on average with a standard deviation of 0.10%. Before the flip switch's change they gave 0.6077 to 0.6113 and a margin of 1.28% at least.
 - idle_leakage reads 0.019 µA at 1.8 V. The area has no figure yet, because it needs the layout.
 - The slower low-side turn-on of commit 73f3674 raised charge_ratio at ff_low, 125 C, 1.98 V from 0.430 to 0.436, charge_model_check from 16.0% to 17.6% and no_nonoverlap_charge_ratio from 0.387 to 0.389, lowered the largest charge_ratio of the samples from 0.414 to 0.398, and lowered the largest output dip from 0.232 to 0.198 V, against the CI run of commit 745bf7e and the stress runs before the change. The other drive figures of the table moved by less than their last digit.
 
 ### Stress
 
-The worst figure at every point comes from one of three places.
+The worst figure at every point comes from one of four places.
 
 - **Held outputs below VSS.** An output that its low side holds dips below VSS at each sharing step, most at the cold start's first discharge step and at the end of the discharge staircase, when the other low side turns on. The high-side pfet of that output has its gate at VDD, so it sees VDD plus the dip. When the stop sequence ends, the turn-off of both low sides takes the floating outputs about 0.17 V below VSS, where they stay for microseconds. That gives the held figure of 2.135 to 2.160 V, on XPH after the stop sequence at −40 C and on XNH at the cold start's first discharge step at 125 C. As long as the plan allows a dip of up to 0.2 V, the held row at a 1.98 V supply cannot be met.
-- **DELAYED inside the non-overlap cells of PH and NH.** When a phase input falls in 0.1 ns, OUT_BAR and GATE_MID rise within about 50 ps and pull DELAYED, which is high and held only by a 1 µm inverter, up through the channel of XGATE_NB. It reaches about 2.2 V for some 40 ps, which sets the instantaneous figure at every point. nonoverlap_cell has no stress row of its own.
-- **XCHARGE of the flip switches.** Its source is on VDD and its well on BOOST_TOP. In the 1 µs power-up BOOST_TOP lags VDD by up to 0.59 V at −40 C until the pfet conducts, and at 125 C it falls up to 0.41 V below VDD when a switch turns off in the cold start's first charge staircase. That sets the junction figure at every point. The stress measurement on the warm run's file alone gives 0.284 V at tt, 125 C in the same run, on XTRACK of a flip switch at the end of the power-down.
+- **DELAYED inside the non-overlap cells of PH and NH.** When a phase input falls in 0.1 ns, OUT_BAR and GATE_MID rise within about 50 ps and pull DELAYED, which is high and held only by a 1 µm inverter, up through the channel of XGATE_NB. It reaches about 2.2 V for some 40 ps, which sets the instantaneous figure at six of the 12 points. nonoverlap_cell has no stress row of its own.
+- **XCASCODE of the flip switches of capacitor 1.** They turn off with CAP near 0.80 VDD and GATE near 3.24 V, and the stack pulls STACK_UPPER down before GATE has come down. XCASCODE holds up to 2.286 V for a moment, which sets the instantaneous figure at the other six points, the worst at ss_high, −40 C. With the 0.42 µm XSLOW nfet before the change it held 1.95 to 2.12 V, under DELAYED's figure.
+- **XCHARGE of the flip switches.** Its source is on VDD and its well on BOOST_TOP. In the 1 µs power-up BOOST_TOP lags VDD by up to 0.59 V at −40 C until the pfet conducts, and at 125 C it falls up to 0.38 V below VDD when a switch turns off in the cold start's first charge staircase, 0.41 V before the flip switch's change. That sets the junction figure at every point. In the run of commit 73f3674, the stress measurement on the warm run's file alone gave 0.284 V at tt, 125 C, on XTRACK of a flip switch at the end of the power-down.
 
 ### Stop into idle
 
@@ -159,7 +160,7 @@ tests/test_channel_stress.py ran benches/adiabatic_channel_stop_into_idle.sp at 
 
 ### Second calculation of charge_ratio
 
-charge_model_check compares charge_ratio at tt with SPUD's supply-charge model for the drawn sizes. In the run named above the channel gives 140.9 pC a period in recycling mode and 364.3 pC in class-D at tt, 0.387. The model gives 118.8 and 361.4 pC, 0.329, so the row reads 17.6% and is unmet. Before the low-side change, in the CI run of commit 745bf7e, class-D took 368.9 pC and the row read 16.0%. On that earlier netlist we split the supply in a probe copy of the netlist, with a 0 V source in front of the two high-side pfets, to see where the difference comes from.
+charge_model_check compares charge_ratio at tt with SPUD's supply-charge model for the drawn sizes. In the run named above the channel gives 139.9 pC a period in recycling mode and 364.3 pC in class-D at tt, 0.384. The model gives 118.8 and 361.4 pC, 0.329, so the row reads 16.8% and is unmet. Before the flip switch's change, in the run of commit 73f3674, recycling took 140.9 pC and the row read 17.6%. Before the low-side change, in the CI run of commit 745bf7e, class-D took 368.9 pC and the row read 16.0%. On that earlier netlist we split the supply in a probe copy of the netlist, with a 0 V source in front of the two high-side pfets, to see where the difference comes from.
 
 | | recycling | class-D |
 |---|---|---|
@@ -174,7 +175,7 @@ charge_model_check compares charge_ratio at tt with SPUD's supply-charge model f
 
 ### The no_nonoverlap fault
 
-tests/faults/no_nonoverlap.patch takes the eight flip-phase non-overlap cells out of the template and connects each flip phase straight to its switch. The H-bridge phases keep their cells. Its row, no_nonoverlap_charge_ratio, is the locked charge_ratio limit at ff_low, −40 C, 1.98 V only. The clean channel reads 0.387 there and the patched one 0.543, and signoff's fault check passed. tests/test_faults.py checks that the patch still applies to the template and leaves only the four bridge cells.
+tests/faults/no_nonoverlap.patch takes the eight flip-phase non-overlap cells out of the template and connects each flip phase straight to its switch. The H-bridge phases keep their cells. Its row, no_nonoverlap_charge_ratio, is the locked charge_ratio limit at ff_low, −40 C, 1.98 V only. The clean channel reads 0.387 there and the patched one 0.539 in the run named above, and signoff's fault check passed. tests/test_faults.py checks that the patch still applies to the template and leaves only the four bridge cells.
 
 ## Deck time
 
@@ -182,12 +183,13 @@ We ran one drive deck at ss_low, −40 C, 1.62 V on one thread. The extracted ve
 
 | version | processor time | figures |
 |---|---|---|
-| schematic, final netlist, tolerance 2, machine otherwise idle | 34 s | vflip_ratio 0.6096, charge_ratio 0.3895, the figures of the sign-off run |
+| schematic, a later netlist with the 0.42 µm XSLOW nfet, tolerance 2, machine otherwise idle | 34 s | vflip_ratio 0.6096, charge_ratio 0.3895, the figures of its sign-off run |
 | schematic, earlier netlist, tolerance 1 | 64 s | vflip_ratio 0.6089, charge_ratio 0.3810 |
 | flip_switch with resistance, nonoverlap_cell capacitance only | 500 s | vflip_ratio 0.5961, charge_ratio 0.3972, vflip drift 0.53% |
 | both cells with resistance | 588 s | vflip_ratio 0.5960, charge_ratio 0.3975 |
 | both cells capacitance only | 135 s | vflip_ratio 0.5925, charge_ratio 0.3987, vflip drift 0.61% |
 
+- The sign-off run of commit 2c87381, with the 1.0 µm XSLOW nfet, reads vflip_ratio 0.6157 and charge_ratio 0.3851 at this point on the schematic. We did not rerun the extracted versions with it.
 - The extracted cells take Vflip under the 0.60 limit and the drift over 0.5% at this point. The layout issue has to win that back, with wider switches or shorter wiring inside the flip switch.
 - Without the tight tolerance the capacitance-only deck took 70 s, but it moved the class-D charge by 2% and charge_ratio by 0.010, so we did not take it.
 
@@ -195,7 +197,7 @@ We ran one drive deck at ss_low, −40 C, 1.62 V on one thread. The extracted ve
 
 - In class-D mode the two sides of a pair do not turn on together at every corner, and the floating load drags an output past a rail. With the 20 µm pull-up it reached 0.68 V below VSS at sf_low, −40 C, 1.62 V and 0.46 V above VDD at fs_low, 125 C, 1.98 V. The 8 µm pull-up took it to 1.04 and 1.05 V above VDD at those two points, as the section on choices says, and we did not probe the other 22 again. The stress bench runs recycling mode only, so no row sees it, and it stands on the pending list.
 - channel_stress, channel_stress_peak and junction_forward_bias are unmet on the schematic at all 12 points, for the three causes under Results. We made no attempt at them in this issue. A dummy switch against the low sides' turn-off charge, a stronger restore inverter in nonoverlap_cell and a well for XCHARGE that follows the higher of VDD and BOOST_TOP are the ways in that we see, and the held row cannot be met while a held output may dip at all.
-- output_dip reads 0.198 V at ff_low, 125 C, 1.98 V against its 0.2 V limit. The stress figures are printed to the millivolt, the solver's resolution, so that margin is about one printed step.
+- output_dip reads 0.199 V at ff_low, 125 C, 1.98 V against its 0.2 V limit. The stress figures are printed to the millivolt, the solver's resolution, so that margin is about one printed step.
 - The stress decks save the nets that `spud bench` lists from the schematic netlists. An extracted channel with other inner nets will fail its stress measurement until the list comes from the netlist that the run simulates.
 - The pre-charge factor of 0.925 fits this channel. A channel much nearer the ideal staircase starts further off, and the ideal-switch stand-in of the tests drifts 0.58% in three periods for that reason.
-- The recycling overlap of the flip switches, which the flip switch's handover row measures, is part of every figure above. The issue on the flip switch's turn-off will show what it costs.
+- The flip switches hand over between capacitors 3 and 2 without overlap at every point, as the flip switch's handover row shows. The handovers with capacitor 4's nfet and the H-bridge have no bench of their own.

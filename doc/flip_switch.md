@@ -15,7 +15,7 @@ EN drives XHOLD's 40 µm gate through XHOLD_ENABLE at every turn-on, besides the
 
 The cell has three voltage domains.
 
-- The logic runs between VSS and VDD. EN_BAR is EN inverted by XBAR. EN_SLOW follows EN through a weak inverter loaded with a small MiM capacitor (XDELAY), and EN_BAR_LATE is EN_SLOW inverted, 0.4 to 0.8 ns behind EN_BAR. EN_BAR_SHORT is a copy delayed by two more inverters, XCOPY and XSHORT. HOLD is a pulse from EN rising until EN_SLOW follows it.
+- The logic runs between VSS and VDD. EN_BAR is EN inverted by XBAR. EN_SLOW follows EN through XSLOW, an inverter loaded with a small MiM capacitor (XDELAY), and EN_BAR_LATE is EN_SLOW inverted. XSLOW's pfet is weak, so EN_SLOW rises slowly at turn-on and times the hold. Its nfet is stronger, so EN_SLOW falls soon after EN at turn-off. On the schematic, in the handover bench, EN_BAR_LATE lags EN_BAR by 0.31 to 0.82 ns at turn-on and by 0.12 to 0.28 ns at turn-off over the 24 points. EN_BAR_SHORT is a copy delayed by two more inverters, XCOPY and XSHORT. HOLD is a pulse from EN rising until EN_SLOW follows it.
 - The boost domain floats between BOOST_BOTTOM and BOOST_TOP, the two plates of the boost capacitor XBOOST. When the switch is on, BOOST_BOTTOM follows CAP through XTRACK and BOOST_TOP sits a boost voltage above it.
 - GATE swings from VSS to BOOST_TOP.
 
@@ -46,14 +46,15 @@ GATE sits at CAP plus the boost voltage, which is VDD scaled by the ratio of XBO
 ### Turn-off
 
 1. EN falls. XCLEAR pulls BOOST_BOTTOM towards VSS and PASS_GATE follows it through XFOLLOW and XCOUPLE, so XPASS stays on and GATE comes down with BOOST_TOP. Every device of the boost domain keeps the boost voltage or less across it. HOLD stays low, held by XHOLD_RELEASE while EN_SLOW is high and by XHOLD_ENABLE once EN_BAR_LATE has risen. A strong pull on BOOST_BOTTOM here would leave GATE behind and put the boosted gate across XTRACK and XFOLLOW.
-2. EN_BAR_LATE rises 0.4 to 0.8 ns later and the stack pulls GATE to VSS. By then GATE has come down with the boost domain, so XCASCODE holds less than VDD. As soon as GATE starts to fall, XFOLLOW weakens and XOFF_ENABLE and XOFF_LATE, which EN and EN_SLOW have turned on by then, lift PASS_GATE to VDD and turn XPASS off.
+   XTRACK, whose gate is still on the boosted GATE, keeps feeding BOOST_BOTTOM from CAP against XCLEAR, so the boost domain comes down only part of the way. With the 0.42 µm XSLOW nfet of commit a42243a, on the schematic at ss_low, 125 C, 1.62 V with CAP at 1.38 V, BOOST_BOTTOM stalled near 1.0 V and the switch still carried a quarter to a third of its on current until the stack engaged, about 0.56 ns after EN fell. The 1.0 µm nfet engages the stack about 0.26 ns after EN falls there, before the stall.
+2. EN_BAR_LATE rises 0.12 to 0.28 ns after EN_BAR on the schematic, and the stack pulls GATE to VSS. By then GATE has come part of the way down with the boost domain, which limits what XCASCODE holds. With CAP near 0.8 VDD it still holds more than 1.98 V for a moment, as the section on the handover shows. As soon as GATE starts to fall, XFOLLOW weakens and XOFF_ENABLE and XOFF_LATE, which EN and EN_SLOW have turned on by then, lift PASS_GATE to VDD and turn XPASS off.
 3. XCHARGE recharges BOOST_TOP to VDD.
 
 XPASS must let go of BOOST_TOP early in step 2. While it is on, the stack discharges the boost capacitor along with GATE, and the bottom plate is dragged below VSS against the weak XCLEAR. The two series pfets are therefore stronger than XFOLLOW, which only has to keep PASS_GATE on BOOST_BOTTOM while the switch is on.
 
-The main switch is off only when the stack has pulled GATE down. The resistance bench prints this lag as turn_off_ns, from EN falling through half VDD to a tenth of the on conductance. On the extracted cell at commit 0ef0d28 it is 0.76 to 1.69 ns over the 24 points. The non-overlap time of the channel must cover that lag as well as the sequencer overlap, and the handover bench below shows that nonoverlap_cell does not.
+The main switch is off only when the stack has pulled GATE down. The resistance bench prints this lag as turn_off_ns, from EN falling through half VDD to a tenth of the on conductance. On the extracted cell at commit 2aa6df0 it is 0.43 to 0.83 ns over the 24 points, against 0.63 to 1.40 ns with the 0.42 µm XSLOW nfet at commit a42243a. The non-overlap time of the channel must cover that lag as well as the sequencer overlap, and the handover bench below shows that nonoverlap_cell does.
 
-While XCLEAR pulls BOOST_BOTTOM down, XTRACK is still on and a current flows from CAP to VSS. The resistance bench reports the charge that one whole on and off cycle takes from CAP and OUT as use_charge_pc, at two thirds of VDD. It includes the charge that lifts the boost domain to CAP, which every switch bootstrapped from its input pays. The channel's drive bench will show what this costs in Vflip.
+While XCLEAR pulls BOOST_BOTTOM down, XTRACK is still on and a current flows from CAP to VSS until the stack engages. The resistance bench reports the charge that one whole on and off cycle takes from CAP and OUT as use_charge_pc, at two thirds of VDD. It includes the charge that lifts the boost domain to CAP, which every switch bootstrapped from its input pays. On the extracted cell it is 0.64 to 1.17 pC over the 24 points at commit 2aa6df0, against 0.76 to 1.41 pC at commit a42243a, whose stack engaged later. The section on the handover gives what that is worth in the channel's Vflip and what it costs in stress.
 
 ## Rules for the channel
 
@@ -61,17 +62,17 @@ The cell is safe only where the channel keeps to the rules below. The channel's 
 
 - Every phase input is low at power-up and goes low before VDD falls. A switch that is on when VDD collapses keeps its boosted gate with no stack to discharge it, and one whose EN is high during the ramp stays off until EN goes low.
 - The channel enters idle only through its stop sequence, with the short held before the outputs float. A stop straight into idle leaves an output above VDD, and each off flip switch on it then holds more than 1.98 V.
-- CAP stays at or below 0.85 VDD whenever the switch is on, so that XCASCODE holds less than 1.98 V.
+- CAP stays at or below 0.85 VDD whenever the switch is on, so that XCASCODE holds less than 1.98 V once GATE has settled. At turn-off it holds more for a moment, as the section on the handover shows.
 - The switch stays on for at most 1 µs. At ff and 125 C the boost leaks away through XCHARGE within microseconds, which is of no consequence in the 12 ns steps of the channel.
 
 ## Verification
 
 The cell's rows are in signoff/flip_switch.limits.toml, at the six corners of the channel and at −40 and 125 C and 1.62 and 1.98 V at each. Three benches measure them on the extracted netlist.
 
-- The resistance bench holds CAP at 0.15, 0.3, 0.5, 0.7 and 0.85 VDD with OUT 10 mV below, turns the switch on for 8 ns, and takes the resistance 7.5 ns after EN rises. It prints the largest resistance and the slowest turn-on, from EN crossing half VDD to 90% of the final conductance. At half VDD it also runs flip_switch_bare with its gate held at the boosted voltage that the cell showed, and prints the difference as ron_check_pct. flip_switch_bare is a second drawn cell that holds only the main switch, drawn by the same procedure with the same contacts, straps and buses, so the check compares like with like after extraction. A bare nfet from the schematic would carry none of the 1.5 Ω per port that the diffusion contacts and buses add, and would differ from the cell by about 20% for that reason alone.
+- The resistance bench holds CAP at 0.15, 0.3, 0.5, 0.7 and 0.85 VDD with OUT 10 mV below, turns the switch on for 8 ns, and takes the resistance 7.5 ns after EN rises. It prints the largest resistance and the slowest turn-on, from EN crossing half VDD to 90% of the final conductance. A twin of the cell with no voltage across shares EN, and the bench takes the twin's OUT current from the cell's before it reads the conductance, as the section on the handover explains. At half VDD it also runs flip_switch_bare with its gate held at the boosted voltage that the cell showed, and prints the difference as ron_check_pct. flip_switch_bare is a second drawn cell that holds only the main switch, drawn by the same procedure with the same contacts, straps and buses, so the check compares like with like after extraction. A bare nfet from the schematic would carry none of the 1.5 Ω per port that the diffusion contacts and buses add, and would differ from the cell by about 20% for that reason alone.
 - The stress bench loads CAP with a 40 pF flipping capacitor and OUT with the load's 40 pF, starts them from the voltages of nine turn-ons (the cold start with CAP at 0 V and OUT at VDD, four charge steps with CAP a third of VDD above OUT, and the four mirrored discharge steps), and runs each for 8 ns on and 4.4 ns off. spud.stress reads the waveforms.
 - The leakage bench holds 1 V across the off switch in both directions at tt and 27 C.
-- The handover bench puts two switches behind their own nonoverlap_cell, with CAP at 0.85 VDD and OUT 10 mV below, where the schematic turned off slowest and on fastest. The next phase rises 1 ns before the previous one falls, as the sequencer allows. The bench prints the gap from the previous switch falling to a tenth of its conductance to the next one reaching a tenth of its own, with the next cell's delay derated for hot silicon as the design notes "Non-overlap cell" describe.
+- The handover bench puts two switches behind their own nonoverlap_cell, each with OUT 10 mV below its CAP, at the channel's two handovers between capacitors 3 and 2. The next phase rises 1 ns before the previous one falls, as the sequencer allows. The bench prints the gap from the previous switch falling to a tenth of its conductance to the next one reaching a tenth of its own, with the next cell's delay derated for hot silicon as the design notes "Non-overlap cell" describe. Each switch has a twin behind a nonoverlap_cell of its own, on the same phase, with no voltage across.
 
 ### How stress is counted
 
@@ -86,6 +87,82 @@ The specification's limit of 1.98 V equals the supply at the 1.98 V points. Ever
 - Three attempts aimed at the peak took it from 2.165 V to 2.032 V. The first gave the boost bottom plate its hold before the pass pfet opens, the second let the pass pfet go early at turn-off, and the third sized the enable inverters against their kicks. None brought any 1.98 V point under 2.015 V, and in the run of the final drawing the lowest 1.98 V point reads 2.016 V.
 
 Both rows stand on the pending list as out of reach, with their three attempts each. A row that is out of reach fails no run, so a goal holds each figure at its best value plus the solver's 2 mV, 1.984 V for the held figure and 2.034 V for the peak. We tried the held goal once on a copy of commit d95c6bb whose hold NOR had 1 µm pfets instead of 4 µm. Its held figure rose to 2.030 V at ss_low, 125 C, 1.98 V, the goal check failed with `spec.stress: 2.03 (at most 1.984)`, and the run ended SIGNOFF FAIL. The copy was not committed.
+
+### The handover
+
+The handover row asks the next switch to reach a tenth of its conductance only after the previous one has fallen to a tenth, each behind its own nonoverlap_cell, with the sequencer's 1 ns overlap and the next cell's delay derated for hot silicon. It once stood unmet at 14 of the 24 points, −0.68 ns at worst at ss_low, 125 C, 1.62 V, in the CI run on a clean clone of commit 745bf7e. The bench then held both switches at 0.85 VDD.
+
+Most of that shortfall was the bench's own error. The bench took the conductance as the current into OUT over the 10 mV across the switch, and a moving gate couples current into OUT through the main switch's overlap capacitance. We dumped the waveforms of the schematic deck of commit 40c305c at ss_low, 125 C, 1.62 V, with twins added as below so that the coupling could be read apart.
+
+- As the next switch's GATE rose from VSS to about VDD, before the boost, it put up to 0.21 mA into OUT, where a tenth of the switch's final current at 10 mV is 0.056 mA. The bench took the switch as on at 13.96 ns, with GATE still within a few millivolts of VSS. Counted without the coupling, it reaches a tenth at 14.80 ns, with GATE at 2.25 V and CAP at 1.38 V.
+- As the stack pulled the previous switch's GATE down, the coupling drove OUT's current up to 0.36 mA the other way, which kept the previous switch above a tenth by the bench's count after it had stopped conducting.
+
+Each switch of the bench now has a twin on the same phase, behind its own nonoverlap_cell, with CAP and OUT at the same level. The twin's OUT current is the coupling alone, and the bench takes it from the switch's current before it reads the conductance. The resistance bench has the same error in its turn-on and turn-off times and the same fix, with a twin that shares EN. Stand-ins in the bench tests with 50 fF from the gate to each side read the hand figures of the stand-ins without it, where the earlier decks read the turn-on of the resistance stand-in about 0.11 ns early and the handover stand-in's turn-off 0.12 ns early.
+
+With the coupling gone, 0.85 VDD became the easiest level and not the hardest. A switch at a low level turns on as soon as its gate passes the level plus a threshold, early in the gate's rise, and turns off only when the stack has pulled the gate nearly to VSS. The bench now runs the two handovers between capacitors 3 and 2, at 0.925 of SPUD's ideal levels as the drive deck starts them. A goes from 0.308 to B at 0.463 of VDD on the charge staircase, and from 0.463 to B at 0.308 on the discharge staircase, and the bench prints the smaller gap and its pair. On the schematic the two handovers between capacitors 2 and 1 gave gaps at least 0.1 ns larger at every point. At those two pairs the cell as it was fell short by 0.018 ns at ss_low, 125 C, 1.98 V.
+
+#### A sooner stack
+
+The wait for EN_BAR_LATE is the time in which the stack cannot help a switch at a low level, and in which XTRACK feeds the stalled boost domain from CAP. We widened XSLOW's nfet, which pulls EN_SLOW down at turn-off, and left its pfet, which times the hold at turn-on. We swept the nfet on the schematic with twins at all 24 points. The gap column is from the bench of commit a42243a at 0.85 VDD, the other columns from the resistance and stress benches.
+
+| XSLOW nfet | worst handover gap at 0.85 VDD | worst turn_on | stress, held | stress_peak |
+|---|---|---|---|---|
+| 0.42 µm | 0.339 ns | 1.754 ns | 1.985 V | 2.078 V |
+| 0.7 µm | 0.440 ns | 1.765 ns | 1.985 V | 2.078 V |
+| 1.0 µm | 0.485 ns | 1.770 ns | 1.984 V | 2.078 V |
+| 1.5 µm | 0.523 ns | 1.779 ns | 1.984 V | 2.105 V |
+
+- 1.0 µm takes most of the gain with the cell's peak unchanged. At 1.5 µm the peak rises at ss_high, −40 C, 1.98 V.
+- The turn-on grows by about 0.02 ns, because the wider nfet loads EN_BAR and EN_SLOW a little.
+- At the level pairs on the schematic, the worst gap was −0.062 ns with 0.42 µm, 0.037 ns with 0.7 µm and 0.087 ns with 1.0 µm.
+- The schematic's stress figures differ from the extracted ones, so the table compares sizes and not limits.
+
+The cell now has the 1.0 µm nfet. The sign-off runs on the extracted cells:
+
+| run | bench | XSLOW nfet | handover gap, worst | where | points below 0 |
+|---|---|---|---|---|---|
+| CI on a clean clone of 745bf7e | before the twins, 0.85 VDD | 0.42 µm | −0.68 ns | ss_low, 125 C, 1.62 V | 14 |
+| a42243a | twins, 0.85 VDD | 0.42 µm | 0.731 ns | ff_low, 125 C, 1.98 V | 0 |
+| 2c87381 | twins, 0.85 VDD | 1.0 µm | 0.944 ns | ff_low, 125 C, 1.98 V | 0 |
+| d8cf8f6 | twins, level pairs | 0.42 µm | −0.018 ns | ss_low, 125 C, 1.98 V | 1 |
+| 2aa6df0 | twins, level pairs, 100 ps ceiling | 1.0 µm | 0.237 ns | sf_low, 125 C, 1.98 V | 0 |
+
+doc/attempts/handover_1.md and doc/attempts/handover_2.md record the steps. Commit 8a395b7 took the nfet back to 0.42 µm for the stress below while the bench still ran at 0.85 VDD, and commit 6ea8f4d widened it again once the level pairs showed that the row needs it.
+
+#### The stress it costs in the channel
+
+The cell's stress bench turns the switch off only after CAP and OUT have shared their charge, with CAP at about 0.67 VDD at most. In the channel, the switches of capacitor 1 turn off with CAP near 0.80 VDD and GATE near 3.24 V at 1.98 V. A sooner stack pulls STACK_UPPER down while GATE is still high, and XCASCODE holds the difference for a moment. We read GATE less STACK_UPPER of every flip switch from the raw files of the channel's stress decks at the twelve 1.98 V points, with the 1.0 µm cell in the channel's sign-off run at commit 2c87381 and with the 0.42 µm cell put into the same run files and rerun outside signoff.
+
+| XSLOW nfet | largest XCASCODE Vds in the channel | where |
+|---|---|---|
+| 0.42 µm | 1.95 to 2.12 V | 2.117 V at ss_high, −40 C, 1.98 V, XS1N |
+| 1.0 µm | 2.08 to 2.29 V | 2.286 V at ss_high, −40 C, 1.98 V, XS1N |
+
+- The 1.0 µm cell raises that voltage by 0.12 to 0.19 V at every point. It sets the channel's instantaneous figure at 6 of the 12 points, and the worst, 2.286 V at ss_high, −40 C, 1.98 V, against 2.228 V before. The range of the held figure did not move. Both figures were unmet before and stay on the pending list.
+- Even the 0.42 µm cell puts more than 1.98 V across XCASCODE for a moment at 10 of the 12 points, which the cell's own stress_peak row does not see. The pending list holds that gap in the cell's stress bench.
+
+We took the handover over the instantaneous stress because the handover row is met with the wider nfet and missed without it, while the channel's instantaneous row is missed with either. The way to both is a stack that keeps XCASCODE under the boosted gate, for example one that waits for GATE itself to come down.
+
+#### What the faster turn-off is worth in the channel
+
+We reran the run files of the channel's drive deck from a sign-off run of the tree before this change, outside signoff, at two points. The flip_switch subcircuit of its cell file was in turn the schematic of commit a42243a, the schematic of commit 2c87381, which the final cell equals, and one with a 10 µm XCLEAR, and spud.drive read each run's drive.txt.
+
+| flip switch | point | vflip_ratio | charge_ratio |
+|---|---|---|---|
+| a42243a, XSLOW nfet 0.42 µm | ss_low, 125 C, 1.62 V | 0.6166 | 0.3916 |
+| 2c87381, XSLOW nfet 1.0 µm | ss_low, 125 C, 1.62 V | 0.6215 | 0.3893 |
+| XCLEAR 10 µm, not taken | ss_low, 125 C, 1.62 V | 0.6036 | 0.3956 |
+| a42243a, XSLOW nfet 0.42 µm | ff_low, −40 C, 1.98 V | 0.6130 | 0.3887 |
+| 2c87381, XSLOW nfet 1.0 µm | ff_low, −40 C, 1.98 V | 0.6167 | 0.3868 |
+| XCLEAR 10 µm, not taken | ff_low, −40 C, 1.98 V | 0.6010 | 0.3917 |
+
+The figures of the 0.42 µm cell equal those of the channel's sign-off runs since commit 73f3674 at both points, and the channel's sign-off run at commit 2c87381 gives those of the 1.0 µm cell. Over all 24 points that run read vflip_ratio 0.6119 at worst, against 0.6078, and charge_ratio 0.4337, against 0.436.
+
+#### Ways we did not take
+
+- A stronger XCLEAR collapses the boost domain at once and turns a switch at a high level off without the stack. With 10 µm it gave 0.621 ns at 0.85 VDD on the schematic, but XTRACK then carries a heavy crowbar from CAP to VSS, and vflip_ratio fell by 0.012 to 0.013 at the two points of the table above. It does nothing for a switch at a low level.
+- A stronger stack of 12 or 16 µm, beside the 1.0 µm nfet, gained 0.05 and 0.09 ns on the schematic with the bench before the twins. It pulls STACK_UPPER down harder under the same high GATE, and we did not run its stress figures.
+- A break-before-make interlock would make each phase's nonoverlap_cell wait for the previous switch's gate to fall. GATE swings to the boosted level, so the sense would need a level shifter of its own, and every cell would need a wire from its neighbour. It changes the architecture, and with the row met we did not build it or send it to review.
 
 ### Solver settings and cost
 
@@ -116,25 +193,66 @@ We compared each row's figure at every point from the two runs' spec/values.csv 
 - The held figure is within 2 mV of the reference at every point.
 - resistance_check compares two simulations of the same main switch and sits near zero, so we give its change in percentage points.
 
+### Cost of the twins and the level pairs
+
+The twins double the flip switches of the handover and resistance decks, and the level pairs run the handover twice in each deck. We ran `signoff run signoff/flip_switch.toml` under `/usr/bin/time -v` on this 8-core machine with no other simulation running. Processor time is user plus system time of the command.
+
+| run | handover deck | wall time | processor time |
+|---|---|---|---|
+| clean clone of 40c305c | one level, no twins, 20 ps | 1 min 35 s | 699 s |
+| tree of d8cf8f6, 0.42 µm nfet | two pairs, twins, 50 ps | 2 min 34 s | 1,147 s |
+| tree of 6ea8f4d, 1.0 µm nfet | two pairs, twins, 50 ps | 2 min 29 s | 1,104 s |
+| tree of 2aa6df0 | two pairs, twins, 100 ps | 1 min 58 s | 897 s |
+
+- The sign-off stays under the 20 processor minutes that the cell was brought to before the handover bench came. We did not see the 1,464 s that the issue on the handover reports for commit 69fbe99, and 40c305c took 699 s here.
+- The 100 ps ceiling is the resistance bench's. It keeps the sign-off and the CI run within their time with both pairs.
+
+We reran the 24 handover run files of the sign-off of 2aa6df0 at 20, 50 and 100 ps and compared every point with the 20 ps run.
+
+| step ceiling | largest change of the gap | of turn_off_ns | of turn_on_ns |
+|---|---|---|---|
+| 20 ps | reference | reference | reference |
+| 50 ps | 10 ps | 9 ps | 3 ps |
+| 100 ps | 11 ps | 9 ps | 6 ps |
+
+The worst gap reads 0.240 ns at 20 ps and 0.237 ns at 100 ps, at the same point and pair.
+
+We compared each row at every point from the spec/values.csv files of the sign-off runs of 40c305c and 2aa6df0.
+
+| row | 40c305c | 2aa6df0 | change at any point |
+|---|---|---|---|
+| on_resistance | 23.080 Ω, ss_low, 125 C, 1.62 V | 23.080 Ω, same point | 0.015 Ω at most |
+| turn_on | 2.858 ns, ss_low, −40 C, 1.62 V | 2.939 ns, same point | +0.072 to +0.190 ns |
+| off_leakage | 0.0536 nA, tt, 27 C | 0.0536 nA | none |
+| area | 1,429 µm² | 1,429 µm² | none |
+| resistance_check | 0.0047% | 0.0012% | 0.004 percentage points |
+| stress (held 0.5 ns) | 1.982 V, every 1.98 V point | 1.982 V | 2 mV at most |
+| stress_peak | 2.032 V, ss_high, −40 C, 1.98 V | 2.032 V, ss_low, −40 C, 1.98 V | −2 to +6 mV |
+| handover | −0.681 ns, ss_low, 125 C, 1.62 V, at 0.85 VDD | 0.237 ns, sf_low, 125 C, 1.98 V, at the level pairs | +0.57 to +1.35 ns |
+
+- The twin moves the turn-on later at every point, because the gate's coupling no longer counts as conduction, and the 1.0 µm nfet adds up to 0.025 ns. The row keeps 0.061 ns.
+- on_resistance and resistance_check move by the twin's small current at the reading, 0.11% of the resistance at most.
+- The stress decks did not change. Their figures moved with the 1.0 µm nfet alone.
+
 ## Results
 
-The table gives the worst figure of each row over its points, from `signoff run signoff/flip_switch.toml` on the extracted cells (parasitics "rc") at commit 67e835e, the drawing of the third attempt at the peak.
+The table gives the worst figure of each row over its points, from `signoff run signoff/flip_switch.toml` on the extracted cells (parasitics "rc") on the tree of commit 2aa6df0.
 
 | row | limit | worst | where |
 |---|---|---|---|
 | on_resistance | at most 30 Ω | 23.08 Ω | ss_low, 125 C, 1.62 V |
 | stress (held 0.5 ns) | at most 1.98 V | 1.982 V, missed | every 1.98 V point |
-| turn_on | at most 3 ns | 2.86 ns | ss_low, −40 C, 1.62 V |
+| turn_on | at most 3 ns | 2.939 ns | ss_low, −40 C, 1.62 V |
 | off_leakage | at most 1 nA | 0.054 nA | tt, 27 C |
 | area | at most 1,500 µm² | 1,429 µm² | layout |
-| resistance_check | at most 10% | 0.0047% | ss_low, −40 C, 1.62 V |
-| stress_peak | at most 1.98 V | 2.032 V, missed | ss_high, −40 C, 1.98 V |
+| resistance_check | at most 10% | 0.0012% | ss_low, −40 C, 1.62 V |
+| stress_peak | at most 1.98 V | 2.032 V, missed | ss_low, −40 C, 1.98 V |
+| handover | at least 0 ns | 0.237 ns | sf_low, 125 C, 1.98 V |
 
 - Both stress rows are out of reach, as the section on stress explains, and stand on the pending list with their attempts. Their goals passed.
-- The handover row came later, with nonoverlap_cell. In the run that added it, `signoff run signoff/flip_switch.toml` on the same drawing, the gap was below 0 at 16 of the 24 points, −0.70 ns at worst at ss_low, 125 C, 1.62 V once derated and −0.19 ns there as simulated. The previous switch took 0.80 to 1.78 ns after its phase fell to drop to a tenth of its conductance. The row stands open on the pending list, and the fix belongs to this cell's turn-off, because nonoverlap_cell has about 0.2 ns left under its ceiling. One extracted handover deck took 14.3 s on one thread at ss_low, 125 C, 1.62 V. After commit 745bf7e made the output pfet of nonoverlap_cell 0.18 µm long, the CI run on a clean clone of it gave a gap below 0 at 14 points once derated and 9 as simulated, −0.68 ns at worst at the same point.
-- turn_on has 0.14 ns left. The hold through XHOLD_ENABLE lets BOOST_BOTTOM go later, which cost 0.37 ns against the drawing before it.
+- The handover row is met at all 24 points, at the two handovers between capacitors 3 and 2, as the section on the handover explains. Handovers to and from capacitor 4's plain nfet and the H-bridge have no bench, and the pending list holds them.
+- turn_on has 0.061 ns left. The hold through XHOLD_ENABLE lets BOOST_BOTTOM go later, which cost 0.37 ns against the drawing before it. The twin of the resistance bench added 0.06 ns at this point that the coupling had hidden, and the 1.0 µm nfet 0.02 ns.
 - The cell is 43.0 × 33.2 µm. The drawn main switch alone, flip_switch_bare, is 126 µm².
-- The whole run took 2 min 5 s on 8 cores, 14.5 min of processor time in all.
 
 ## Changes to the plan
 

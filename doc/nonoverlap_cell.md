@@ -101,7 +101,7 @@ The bench tests run the two decks on stand-in cells with a known R, C, threshold
 
 The non-overlap time only helps if the previous switch is off before the next one conducts. The flip switch's sign-off has a handover bench for that. Two flip switches sit behind their own non-overlap cells, the next phase rises 1 ns before the previous one falls, and the bench prints the gap from the previous switch falling to a tenth of its conductance to the next one reaching a tenth of its own. The row needs a gap of at least 0 after the next cell's delay is derated for hot silicon as above.
 
-The gap is negative at 14 of the 24 points, and 9 of them overlap even as simulated. The worst is −0.68 ns at ss_low, 125 C, 1.62 V once derated, or −0.16 ns as simulated, in `signoff run signoff/flip_switch.toml` in the CI run on a clean clone of commit 745bf7e. The previous switch takes 0.80 to 1.78 ns after its phase falls to drop to a tenth of its conductance, while the next one reaches a tenth 0.17 to 0.38 ns after its delayed EN rises. A longer t_nov cannot cover this, because the ceiling at ss_high leaves only about 0.2 ns. The fix belongs to the flip switch's turn-off, and the row stands open on the pending list under flip_switch.
+The row is met at all 24 points, at the channel's two handovers between capacitors 3 and 2. The worst gap is 0.237 ns at sf_low, 125 C, 1.98 V once derated, in `signoff run signoff/flip_switch.toml` on the tree of commit 2aa6df0. The bench once read the row as unmet, with −0.68 ns at ss_low, 125 C, 1.62 V at 0.85 VDD, mostly because it took the current that a moving gate couples into OUT for conduction. The flip switch now turns off sooner, and the design notes "Flip switch", section "The handover", give the runs. This cell did not change.
 
 ## Layout
 
