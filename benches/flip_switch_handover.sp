@@ -58,10 +58,10 @@ let measured = 0
 * LEVEL PAIRS
 * Capacitors 3, 2 and 1 sit at a third, a half and two thirds of VDD in SPUD's
 * ideal staircase, and the drive deck starts them at 0.925 of that. A switch
-* turns off later and on sooner at a lower level, so the deck runs the two
-* handovers between capacitors 3 and 2, on the charge and on the discharge
-* staircase. On the schematic the two between capacitors 2 and 1 gave gaps at
-* least 0.1 ns larger at every point.
+* turns off later and on sooner at a lower level, so the deck runs the levels
+* of the handovers between capacitors 3 and 2, on the charge and on the
+* discharge staircase. The design notes give the larger gaps between
+* capacitors 2 and 1.
 compose levels_a values 0.308 0.463
 compose levels_b values 0.463 0.308
 let pair = 0
@@ -97,9 +97,15 @@ while pair < length(levels_a)
   let hot_gap = (b_on - a_off - (1 - factor)*delay_b)*1e9
   let pair = pair + 1
 
-  * A failed measurement leaves hot_gap out of this run's plot, so the count
-  * stays short and the deck prints no figure.
-  let measured = measured + 1 + 0*hot_gap
+  * A failed measurement leaves hot_gap or a_fall out of this run's plot, so
+  * the count stays short and the deck prints no figure. A switch under 1 mS
+  * never conducted, and its twin's difference is noise that a tenth cannot
+  * time.
+  if a_value > 1e-3
+    if b_value > 1e-3
+      let measured = measured + 1 + 0*(hot_gap + a_fall)
+    end
+  end
   if hot_gap < worst_gap
     let worst_gap = hot_gap
     let worst_pair = pair
@@ -107,6 +113,10 @@ while pair < length(levels_a)
     let turn_on_ns = (b_on - b_rise)*1e9
     let handover_gap_ns = (b_on - a_off)*1e9
   end
+
+  * The next pair's measurements must come from its own run, so a run that
+  * makes no plot leaves them missing instead of reading this one again.
+  destroy all
 end
 
 if measured = length(levels_a)

@@ -181,7 +181,7 @@ The changes above had one design review, which took only the plan, the netlist t
    * - R3
      - The switch takes 0.4 to 1.0 ns to turn off after EN falls, which the plan's non-overlap budget does not count.
      - serious
-     - Measured and met. The non-overlap time must cover the 1 ns sequencer overlap, the turn-off lag of the flip switch and the hot derating together. The handover bench of flip_switch puts two switches behind their own nonoverlap_cell. It first read the row as unmet at 14 of the 24 points, because it counted the current that a moving gate couples into OUT as conduction. A twin of each switch with no voltage across now takes that coupling out, in the resistance bench too, and the bench runs the channel's two handovers between capacitors 3 and 2, where a lower level makes the gap smaller. XSLOW's nfet went from 0.42 to 1.0 µm, so that the stack engages sooner, and the resistance bench's turn_off_ns is now 0.43 to 0.83 ns on the extracted cell. The sooner stack puts up to 0.19 V more across XCASCODE when a switch of capacitor 1 turns off in the channel.
+     - Measured and met. The non-overlap time must cover the 1 ns sequencer overlap, the turn-off lag of the flip switch and the hot derating together. The handover bench of flip_switch puts two switches behind their own nonoverlap_cell. It first read the row as unmet at 14 of the 24 points, because it counted the current that a moving gate couples into OUT as conduction. A twin of each switch with no voltage across now takes that coupling out, in the resistance bench too, and the bench runs the levels of the two handovers between capacitors 3 and 2, where a lower level makes the gap smaller. XSLOW's nfet went from 0.42 to 1.0 µm, so that the stack engages sooner, and the resistance bench's turn_off_ns is now 0.43 to 0.83 ns on the extracted cell. The sooner stack puts up to 0.19 V more across XCASCODE when a switch of capacitor 1 turns off in the channel.
      - The handover row of flip_switch, 0.237 ns at worst at sf_low, 125 C, 1.98 V, in the sign-off run of commit 2aa6df0. The coupled and level-dependent stand-ins of the bench tests. The handovers with capacitor 4's nfet and the H-bridge, on the pending list.
    * - R4
      - Each on and off cycle takes 0.4 to 0.8 pC from CAP and OUT, mostly a crowbar through XTRACK while XCLEAR pulls the bottom plate down, which costs about 0.01 to 0.025 of Vflip/VDD.

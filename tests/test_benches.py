@@ -228,10 +228,17 @@ def test_handover_derates_the_delay_when_hot(tmp_path):
     assert run.figures["hot_handover_gap_ns"] < 0 < run.figures["handover_gap_ns"]
 
 
-def test_handover_without_conduction_fails(tmp_path):
-    run = run_bench(HANDOVER, HANDOVER_CASES / "never_on.spice", tmp_path)
+HANDOVER_FIGURES = ("handover_pair", "turn_off_ns", "turn_on_ns", "handover_gap_ns", "hot_handover_gap_ns")
+
+
+# on_below_level has one dead switch in each pair beside the coupling,
+# slow_off_below_level a switch that never lets go in the first pair only,
+# and no_nonoverlap_cell no driver at all.
+@pytest.mark.parametrize("cell", ["never_on", "on_below_level", "slow_off_below_level", "no_nonoverlap_cell"])
+def test_handover_without_a_measurement_fails(tmp_path, cell):
+    run = run_bench(HANDOVER, HANDOVER_CASES / f"{cell}.spice", tmp_path)
     assert run.errors
-    assert "hot_handover_gap_ns" not in run.figures
+    assert not set(HANDOVER_FIGURES) & set(run.figures), run.figures
 
 
 # KIT MODELS

@@ -1,0 +1,20 @@
+.subckt nonoverlap_cell IN OUT VDD VSS
+* IN through a matched 1.5 ns line, then the AND of the late copy and IN
+EBUFFER BUFFER VSS IN VSS 2
+RSOURCE BUFFER LINE 1k
+TLATE LINE VSS LATE VSS Z0=1k TD=1.5n
+RLATE LATE VSS 1k
+BAND OUT VSS V = V(VDD)*0.5*(1+tanh(40*(V(LATE)/V(VDD)-0.5)))*0.5*(1+tanh(40*(V(IN)/V(VDD)-0.5)))
+.ends
+
+.subckt flip_switch CAP OUT EN VDD VSS
+* gate follows EN into 1 pF through 200 ohm, but falls through 50 kohm with
+* CAP under 0.4 VDD, so that the pair with A at 0.308 VDD never lets go
+EDRIVE DRIVE VSS EN VSS 1
+BGATE DRIVE GATE I = V(DRIVE,GATE)/(V(DRIVE,GATE) < 0 && V(CAP)/V(VDD) < 0.4 ? 50k : 200)
+CGATE GATE VSS 1p
+CEN EN VSS 50f
+
+* 10 ohm when the gate is at VDD
+BSWITCH CAP OUT I = V(CAP,OUT)*V(GATE)/V(VDD)/10
+.ends

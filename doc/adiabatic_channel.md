@@ -200,4 +200,4 @@ We ran one drive deck at ss_low, −40 C, 1.62 V on one thread. The extracted ve
 - output_dip reads 0.199 V at ff_low, 125 C, 1.98 V against its 0.2 V limit. The stress figures are printed to the millivolt, the solver's resolution, so that margin is about one printed step.
 - The stress decks save the nets that `spud bench` lists from the schematic netlists. An extracted channel with other inner nets will fail its stress measurement until the list comes from the netlist that the run simulates.
 - The pre-charge factor of 0.925 fits this channel. A channel much nearer the ideal staircase starts further off, and the ideal-switch stand-in of the tests drifts 0.58% in three periods for that reason.
-- The flip switches hand over between capacitors 3 and 2 without overlap at every point, as the flip switch's handover row shows. The handovers with capacitor 4's nfet and the H-bridge have no bench of their own.
+- The flip switch's handover row shows no overlap at the levels of the handovers between capacitors 3 and 2, each switch with 10 mV across. The channel's own bias, the levels of a cold start, and the handovers with capacitor 4's nfet and the H-bridge have no bench of their own and stand on the pending list.

@@ -15,7 +15,7 @@ EN drives XHOLD's 40 µm gate through XHOLD_ENABLE at every turn-on, besides the
 
 The cell has three voltage domains.
 
-- The logic runs between VSS and VDD. EN_BAR is EN inverted by XBAR. EN_SLOW follows EN through XSLOW, an inverter loaded with a small MiM capacitor (XDELAY), and EN_BAR_LATE is EN_SLOW inverted. XSLOW's pfet is weak, so EN_SLOW rises slowly at turn-on and times the hold. Its nfet is stronger, so EN_SLOW falls soon after EN at turn-off. On the schematic, in the handover bench, EN_BAR_LATE lags EN_BAR by 0.31 to 0.82 ns at turn-on and by 0.12 to 0.28 ns at turn-off over the 24 points. EN_BAR_SHORT is a copy delayed by two more inverters, XCOPY and XSHORT. HOLD is a pulse from EN rising until EN_SLOW follows it.
+- The logic runs between VSS and VDD. EN_BAR is EN inverted by XBAR. EN_SLOW follows EN through XSLOW, an inverter loaded with a small MiM capacitor (XDELAY), and EN_BAR_LATE is EN_SLOW inverted. XSLOW's pfet is weak, so EN_SLOW rises slowly at turn-on and times the hold. Its nfet is stronger, so EN_SLOW falls soon after EN at turn-off. In runs of the handover deck of commit a42243a on the schematic, outside signoff, EN_BAR_LATE lagged EN_BAR by 0.31 to 0.82 ns at turn-on and by 0.12 to 0.28 ns at turn-off over the 24 points. EN_BAR_SHORT is a copy delayed by two more inverters, XCOPY and XSHORT. HOLD is a pulse from EN rising until EN_SLOW follows it.
 - The boost domain floats between BOOST_BOTTOM and BOOST_TOP, the two plates of the boost capacitor XBOOST. When the switch is on, BOOST_BOTTOM follows CAP through XTRACK and BOOST_TOP sits a boost voltage above it.
 - GATE swings from VSS to BOOST_TOP.
 
@@ -47,7 +47,7 @@ GATE sits at CAP plus the boost voltage, which is VDD scaled by the ratio of XBO
 
 1. EN falls. XCLEAR pulls BOOST_BOTTOM towards VSS and PASS_GATE follows it through XFOLLOW and XCOUPLE, so XPASS stays on and GATE comes down with BOOST_TOP. Every device of the boost domain keeps the boost voltage or less across it. HOLD stays low, held by XHOLD_RELEASE while EN_SLOW is high and by XHOLD_ENABLE once EN_BAR_LATE has risen. A strong pull on BOOST_BOTTOM here would leave GATE behind and put the boosted gate across XTRACK and XFOLLOW.
    XTRACK, whose gate is still on the boosted GATE, keeps feeding BOOST_BOTTOM from CAP against XCLEAR, so the boost domain comes down only part of the way. With the 0.42 µm XSLOW nfet of commit a42243a, on the schematic at ss_low, 125 C, 1.62 V with CAP at 1.38 V, BOOST_BOTTOM stalled near 1.0 V and the switch still carried a quarter to a third of its on current until the stack engaged, about 0.56 ns after EN fell. The 1.0 µm nfet engages the stack about 0.26 ns after EN falls there, before the stall.
-2. EN_BAR_LATE rises 0.12 to 0.28 ns after EN_BAR on the schematic, and the stack pulls GATE to VSS. By then GATE has come part of the way down with the boost domain, which limits what XCASCODE holds. With CAP near 0.8 VDD it still holds more than 1.98 V for a moment, as the section on the handover shows. As soon as GATE starts to fall, XFOLLOW weakens and XOFF_ENABLE and XOFF_LATE, which EN and EN_SLOW have turned on by then, lift PASS_GATE to VDD and turn XPASS off.
+2. EN_BAR_LATE rises after EN_BAR and the stack pulls GATE to VSS. By then GATE has come part of the way down with the boost domain, which limits what XCASCODE holds. With CAP near 0.8 VDD it still holds more than 1.98 V for a moment, as the section on the handover shows. As soon as GATE starts to fall, XFOLLOW weakens and XOFF_ENABLE and XOFF_LATE, which EN and EN_SLOW have turned on by then, lift PASS_GATE to VDD and turn XPASS off.
 3. XCHARGE recharges BOOST_TOP to VDD.
 
 XPASS must let go of BOOST_TOP early in step 2. While it is on, the stack discharges the boost capacitor along with GATE, and the bottom plate is dragged below VSS against the weak XCLEAR. The two series pfets are therefore stronger than XFOLLOW, which only has to keep PASS_GATE on BOOST_BOTTOM while the switch is on.
@@ -99,11 +99,11 @@ Most of that shortfall was the bench's own error. The bench took the conductance
 
 Each switch of the bench now has a twin on the same phase, behind its own nonoverlap_cell, with CAP and OUT at the same level. The twin's OUT current is the coupling alone, and the bench takes it from the switch's current before it reads the conductance. The resistance bench has the same error in its turn-on and turn-off times and the same fix, with a twin that shares EN. Stand-ins in the bench tests with 50 fF from the gate to each side read the hand figures of the stand-ins without it, where the earlier decks read the turn-on of the resistance stand-in about 0.11 ns early and the handover stand-in's turn-off 0.12 ns early.
 
-With the coupling gone, 0.85 VDD became the easiest level and not the hardest. A switch at a low level turns on as soon as its gate passes the level plus a threshold, early in the gate's rise, and turns off only when the stack has pulled the gate nearly to VSS. The bench now runs the two handovers between capacitors 3 and 2, at 0.925 of SPUD's ideal levels as the drive deck starts them. A goes from 0.308 to B at 0.463 of VDD on the charge staircase, and from 0.463 to B at 0.308 on the discharge staircase, and the bench prints the smaller gap and its pair. On the schematic the two handovers between capacitors 2 and 1 gave gaps at least 0.1 ns larger at every point. At those two pairs the cell as it was fell short by 0.018 ns at ss_low, 125 C, 1.98 V.
+With the coupling gone, 0.85 VDD became the easiest level and not the hardest. A switch at a low level turns on as soon as its gate passes the level plus a threshold, early in the gate's rise, and turns off only when the stack has pulled the gate nearly to VSS. The bench now runs the levels of the two handovers between capacitors 3 and 2, at 0.925 of SPUD's ideal levels as the drive deck starts them. A goes from 0.308 to B at 0.463 of VDD on the charge staircase, and from 0.463 to B at 0.308 on the discharge staircase, each switch with 10 mV across at its own level, and the bench prints the smaller gap and its pair. A four-pair version of the deck, run outside signoff on the schematics of the 0.42 and 1.0 µm cells at all 24 points, gave gaps at least 0.1 ns larger for the two handovers between capacitors 2 and 1. At those two pairs the cell as it was fell short by 0.018 ns at ss_low, 125 C, 1.98 V.
 
 #### A sooner stack
 
-The wait for EN_BAR_LATE is the time in which the stack cannot help a switch at a low level, and in which XTRACK feeds the stalled boost domain from CAP. We widened XSLOW's nfet, which pulls EN_SLOW down at turn-off, and left its pfet, which times the hold at turn-on. We swept the nfet on the schematic with twins at all 24 points. The gap column is from the bench of commit a42243a at 0.85 VDD, the other columns from the resistance and stress benches.
+The wait for EN_BAR_LATE is the time in which the stack cannot help a switch at a low level, and in which XTRACK feeds the stalled boost domain from CAP. We widened XSLOW's nfet, which pulls EN_SLOW down at turn-off, and left its pfet, which times the hold at turn-on. We swept the nfet on the schematic at all 24 points outside signoff, with the benches of commit a42243a. The gap column is from its handover bench at 0.85 VDD, the other columns from the resistance and stress benches.
 
 | XSLOW nfet | worst handover gap at 0.85 VDD | worst turn_on | stress, held | stress_peak |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ The wait for EN_BAR_LATE is the time in which the stack cannot help a switch at 
 
 - 1.0 µm takes most of the gain with the cell's peak unchanged. At 1.5 µm the peak rises at ss_high, −40 C, 1.98 V.
 - The turn-on grows by about 0.02 ns, because the wider nfet loads EN_BAR and EN_SLOW a little.
-- At the level pairs on the schematic, the worst gap was −0.062 ns with 0.42 µm, 0.037 ns with 0.7 µm and 0.087 ns with 1.0 µm.
+- At the level pairs on the schematic, with the four-pair deck above, the worst gap was −0.062 ns with 0.42 µm, 0.037 ns with 0.7 µm and 0.087 ns with 1.0 µm.
 - The schematic's stress figures differ from the extracted ones, so the table compares sizes and not limits.
 
 The cell now has the 1.0 µm nfet. The sign-off runs on the extracted cells:
@@ -204,8 +204,8 @@ The twins double the flip switches of the handover and resistance decks, and the
 | tree of 6ea8f4d, 1.0 µm nfet | two pairs, twins, 50 ps | 2 min 29 s | 1,104 s |
 | tree of 2aa6df0 | two pairs, twins, 100 ps | 1 min 58 s | 897 s |
 
-- The sign-off stays under the 20 processor minutes that the cell was brought to before the handover bench came. We did not see the 1,464 s that the issue on the handover reports for commit 69fbe99, and 40c305c took 699 s here.
-- The 100 ps ceiling is the resistance bench's. It keeps the sign-off and the CI run within their time with both pairs.
+- The sign-off stays under the 20 processor minutes that the issue on the handover asks for. We did not see the 1,464 s that the issue reports for commit 69fbe99, and 40c305c took 699 s here.
+- The 100 ps ceiling is the resistance bench's. With 50 ps the sign-off took 1,104 s, close to those 20 minutes, and the CI run on 2 cores would have taken about 2 minutes more.
 
 We reran the 24 handover run files of the sign-off of 2aa6df0 at 20, 50 and 100 ps and compared every point with the 20 ps run.
 
@@ -250,7 +250,8 @@ The table gives the worst figure of each row over its points, from `signoff run 
 | handover | at least 0 ns | 0.237 ns | sf_low, 125 C, 1.98 V |
 
 - Both stress rows are out of reach, as the section on stress explains, and stand on the pending list with their attempts. Their goals passed.
-- The handover row is met at all 24 points, at the two handovers between capacitors 3 and 2, as the section on the handover explains. Handovers to and from capacitor 4's plain nfet and the H-bridge have no bench, and the pending list holds them.
+- The handover row is met at all 24 points, at the levels of the two handovers between capacitors 3 and 2, as the section on the handover explains. Handovers to and from capacitor 4's plain nfet and the H-bridge have no bench, and the pending list holds them.
+- The bench holds each switch with 10 mV across at its own level. In the channel the next switch sees the whole step, with its OUT still at the level of the switch before. We biased B that way in the run files of 2aa6df0 outside signoff, and the charge pair read 0.232 ns at sf_low, 125 C, 1.98 V, against 0.237 ns for the bench's worst pair there. The levels of a cold start, 0.10 and 0.15 VDD, read 0.096 and 0.098 ns there with 10 mV across. Both stand on the pending list.
 - turn_on has 0.061 ns left. The hold through XHOLD_ENABLE lets BOOST_BOTTOM go later, which cost 0.37 ns against the drawing before it. The twin of the resistance bench added 0.06 ns at this point that the coupling had hidden, and the 1.0 µm nfet 0.02 ns.
 - The cell is 43.0 × 33.2 µm. The drawn main switch alone, flip_switch_bare, is 126 µm².
 

@@ -27,4 +27,4 @@ This is commit a42243a.
 
 ## What we learned
 
-Most of the shortfall was the bench counting coupling as conduction. A review of the change then found that 0.85 VDD, which the bench had taken as the hardest level, is the easiest once the coupling is gone, because a switch at a low level turns on early and off late. Commit d8cf8f6 ran the bench at the channel's two handovers between capacitors 3 and 2, at 0.308 and 0.463 of VDD, on the same cell. `signoff run signoff/flip_switch.toml` on the tree of that commit gave −0.018 ns at ss_low, 125 C, 1.98 V, the only point below 0, and 2.918 ns for turn_on as before. The second attempt shortens the turn-off.
+Most of the shortfall was the bench counting coupling as conduction. A review of commit a42243a then found that 0.85 VDD, which the bench had taken as the hardest level, is the easiest once the coupling is gone, because a switch at a low level turns on early and off late. Commit d8cf8f6 ran the bench at the channel's two handovers between capacitors 3 and 2, at 0.308 and 0.463 of VDD, on the same cell. `signoff run signoff/flip_switch.toml` on the tree of that commit gave −0.018 ns at ss_low, 125 C, 1.98 V, the only point below 0, and 2.918 ns for turn_on as before. The second attempt shortens the turn-off.
