@@ -95,15 +95,15 @@ The folders of parts that are not built yet, such as rules/, xschem/ and verilog
 
 ## CI time
 
-We ran `.ci/run` on a clean clone at commit 779fae1, with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, while the other six cores were idle. It passed, with the channel and the flip switch at SIGNOFF OPEN and the non-overlap cell at SIGNOFF PASS. Processor time is user plus system time. The wall times of the three spec checks are the ones that signoff prints. The deck times come from rerunning run folders of the sign-offs on one core.
+We ran `.ci/run` on a clean clone at commit e6267a0, with an empty HOME, pinned to 2 cores with `taskset -c 0,1`. For part of the run a sign-off and a review's simulations ran on the other six cores. It passed, with the channel and the flip switch at SIGNOFF OPEN and the non-overlap cell at SIGNOFF PASS. Processor time is user plus system time. The wall times of the three spec checks are the ones that signoff prints. The deck times come from rerunning run folders of the sign-offs on one core.
 
 | run | wall time on 2 cores | processor time |
 |---|---|---|
-| `.ci/run`, all of it | 52 min 40 s | 99.6 min |
-| unit tests within it, 306 | 331 s | |
-| spec check of `signoff run signoff/flip_switch.toml` | 362 s | |
+| `.ci/run`, all of it | 53 min 15 s | 100.2 min |
+| unit tests within it, 310 | 377 s | |
+| spec check of `signoff run signoff/flip_switch.toml` | 489 s | |
 | spec check of `signoff run signoff/nonoverlap_cell.toml` | 62 s | |
-| spec check of `signoff run signoff/adiabatic_channel.toml`, on the schematic | 39 min | |
+| spec check of `signoff run signoff/adiabatic_channel.toml`, on the schematic | 37 min | |
 | one extracted flip_switch resistance deck with its twin, ss_low, −40 C, 1.62 V, one thread, at commit 2aa6df0 | | 11 s |
 | one extracted flip_switch stress deck, ss_low, −40 C, 1.98 V, nine turn-ons, one thread, at commit 67e835e | | 23 s |
 | one extracted flip_switch handover deck, two level pairs with twins, ss_low, 125 C, 1.62 V, one thread, at commit 2aa6df0 | | 14 s |
@@ -121,7 +121,7 @@ The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mis
 | extracted cells, capacitance only | 135 s | 74 min | 19 min |
 | extracted cells, flip switch with resistance | 500 s | 275 min | 69 min |
 
-The channel's idle and stress benches add 2 idle decks and 12 stress decks to the channel's check, and the tests of those benches add one stop-into-idle deck and 13 stand-in runs. In the CI run above each stress deck took 68 to 119 s from its run file to its log, 17.8 processor minutes for the 12, and each idle deck 2 s. The unit tests took 331 s where they took 187 s at commit 745bf7e.
+The channel's idle and stress benches add 2 idle decks and 12 stress decks to the channel's check, and the tests of those benches add one stop-into-idle deck and 13 stand-in runs. In the CI run of commit 779fae1 each stress deck took 68 to 119 s from its run file to its log, 17.8 processor minutes for the 12, and each idle deck 2 s. The unit tests took 331 s there, where they took 187 s at commit 745bf7e, and 377 s in the run above with the handover's new stand-ins.
 
-- On the schematic, CI fits within 60 minutes on 2 cores, with about 7 minutes to spare, as the run above shows. Its channel check took 39 minutes. The table gives 19 minutes for the drive decks and the stress decks add 9, and we did not look into the rest of the difference.
+- On the schematic, CI fits within 60 minutes on 2 cores, with about 7 minutes to spare, as the run above shows. Its channel check took 37 minutes. The table gives 19 minutes for the drive decks and the stress decks add 9, and we did not look into the rest of the difference.
 - With either extracted netlist the channel alone would take CI past 60 minutes on 2 cores. This stands on the pending list as planned:run:channel_extracted_deck_time.

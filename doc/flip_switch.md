@@ -205,7 +205,7 @@ The twins double the flip switches of the handover and resistance decks, and the
 | tree of 2aa6df0 | two pairs, twins, 100 ps | 1 min 58 s | 897 s |
 
 - The sign-off stays under the 20 processor minutes that the issue on the handover asks for. We did not see the 1,464 s that the issue reports for commit 69fbe99, and 40c305c took 699 s here.
-- The 100 ps ceiling is the resistance bench's. With 50 ps the sign-off took 1,104 s, close to those 20 minutes, and the CI run on 2 cores would have taken about 2 minutes more.
+- The 100 ps ceiling is the resistance bench's. With 50 ps the sign-off took 1,104 s, close to those 20 minutes. With 100 ps the CI run on a clean clone of commit e6267a0 took 53 min 15 s on 2 cores, and its flip switch check 489 s.
 
 We reran the 24 handover run files of the sign-off of 2aa6df0 at 20, 50 and 100 ps and compared every point with the 20 ps run.
 
