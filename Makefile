@@ -9,7 +9,7 @@ FLIP_SWITCH = build/gds/flip_switch.gds build/gds/flip_switch_bare.gds
 NONOVERLAP = build/gds/nonoverlap_cell.gds
 LAYOUTS = $(FLIP_SWITCH) $(NONOVERLAP)
 
-.PHONY: all netlists benches layouts signoff test clean
+.PHONY: all netlists benches layouts signoff test test-first test-second clean
 
 all: signoff
 
@@ -45,8 +45,19 @@ signoff: netlists benches layouts
 	signoff run signoff/adiabatic_channel.toml
 
 # TESTS
+# Two halves of about equal processor time run side by side, because most
+# tests run one simulation at a time and CI has two cores.
+TESTS_FIRST = tests/test_benches.py tests/test_drive.py tests/test_bench_inputs.py tests/test_faults.py tests/test_views.py
+TESTS_SECOND = $(filter-out $(TESTS_FIRST),$(wildcard tests/test_*.py))
+
 test: netlists benches
-	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory --output-sync=target -j 2 test-first test-second
+
+test-first:
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_FIRST)
+
+test-second:
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_SECOND)
 
 clean:
 	rm -rf build
