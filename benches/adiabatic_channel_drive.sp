@@ -40,7 +40,9 @@ CPARALLEL outp outn {load_cp} ic={-classd*vdd}
 * of a period steady to 0.01%, which the charge drift row needs. At 3 one
 * class-D period at tt, 125 C, 1.98 V read 0.9% low, and 1 costs 40% more time
 * for no figure that moves by more than 0.1%.
-.option klu trtol=2
+* Bypass lets a device whose terminals have not moved keep its last
+* evaluation, which most of the channel's devices do on most steps.
+.option klu trtol=2 bypass=1
 .tran 2n {finish} uic
 
 .control

@@ -71,4 +71,6 @@ LMOTIONAL motional_l motional_c {load_ls} ic={(1 - cold)*vdd*ls_current_recyclin
 CMOTIONAL motional_c outn {load_cs} ic={(1 - cold)*vdd*cs_voltage_recycling}
 CPARALLEL outp outn {load_cp} ic=0
 
-.option klu trtol=2
+* SOLVER
+* The drive bench's settings, bypass included.
+.option klu trtol=2 bypass=1
