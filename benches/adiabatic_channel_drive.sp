@@ -37,9 +37,10 @@ CPARALLEL outp outn {load_cp} ic={-classd*vdd}
 
 * SOLVER
 * A truncation tolerance of 2 in place of the default 7 holds the supply charge
-* of a period steady to 0.01%, which the charge drift row needs. At 3 one
-* class-D period at tt, 125 C, 1.98 V read 0.9% low, and 1 costs 40% more time
-* for no figure that moves by more than 0.1%.
+* of a class-D period steady to 0.01%, which the charge drift row needs. At 3
+* one class-D period at tt, 125 C, 1.98 V read 0.9% low, and 1 costs 40% more
+* time for no figure that moves by more than 0.1%. The recycling run takes 3,
+* set in the control section, which moved no figure by more than 0.001.
 * Bypass lets a device whose terminals have not moved keep its last
 * evaluation, which most of the channel's devices do on most steps.
 .option klu trtol=2 bypass=1
@@ -48,6 +49,7 @@ CPARALLEL outp outn {load_cp} ic={-classd*vdd}
 .control
 set num_threads=1
 let half = 0
+option trtol=3
 
 * RECYCLING MODE
 * OUTP ends its charge staircase as S1P falls at the end of each period, and
@@ -83,6 +85,7 @@ echo "vflip_outn_2_v = $&vflip_outn_2" >> drive.txt
 * The channel's own nodes charge up in the first half period, and the periods
 * run from one NH rise to the next.
 alterparam recycling=0
+option trtol=2
 reset
 run
 let half = 0.5*v(vdd)
