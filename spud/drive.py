@@ -164,8 +164,9 @@ def main(argv=None):
     except (DriveError, SpecError, ViewError, ModelError) as error:
         print(f"spud.drive: {error}", file=sys.stderr)
         return 1
+    # Seven digits, so that a margin a few thousandths wide keeps four of its own
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.7g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
