@@ -113,15 +113,17 @@ The flip switch runs 73 extracted decks in all (24 resistance, 24 stress, 24 han
 
 ### The channel's share
 
-The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mismatch samples at ss_low, one at tt and 27 C for the model rows, and one for the no_nonoverlap fault. Until the layout exists they run on the schematic. The design notes "Channel", section "Deck time", give the runs behind the deck times. The extracted ones put the cells' extracted netlists into an earlier state of the schematic, on a machine shared with other simulations, and used a truncation tolerance of 1 where the sign-off deck uses 2. The schematic deck took 64 processor seconds in that probe, against 34 s for the sign-off deck on a quiet machine.
+The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mismatch samples at ss_low, one at tt and 27 C for the model rows, and one for the no_nonoverlap fault, and 12 stress decks and 2 idle decks. Until the layout exists they run on the schematic. The design notes "Channel", section "Deck time", give the runs behind the deck times below. Each deck ran on one core beside one other run, with the rest of the machine idle.
 
-| channel netlist | one deck, one thread | 66 decks on 2 cores | 66 decks on 8 cores |
-|---|---|---|---|
-| schematic | 34 s | 19 min | 5 min |
-| extracted cells, capacitance only | 135 s | 74 min | 19 min |
-| extracted cells, flip switch with resistance | 500 s | 275 min | 69 min |
+| channel netlist | drive deck | stress deck, 1.98 V | channel's decks | on 2 cores | on 8 cores |
+|---|---|---|---|---|---|
+| schematic | 25.3 to 26.4 s | 38.7 to 41.8 s | 38 processor minutes | 19 min | 5 min |
+| extracted cells with capacitance, fingers merged | 25.7 to 26.7 s | 42.2 s | 38 processor minutes | 19 min | 5 min |
+| extracted cells, flip switch with resistance | 265 s | 272 s at 1.62 V | 346 processor minutes | 173 min | 43 min |
+| schematic, decks of commit 61b355c | 33.4 to 34.7 s | 54.2 to 57.5 s | 50 processor minutes | 25 min | 6 min |
 
-The channel's idle and stress benches add 2 idle decks and 12 stress decks to the channel's check, and the tests of those benches add one stop-into-idle deck and 13 stand-in runs. In the CI run of commit 779fae1 each stress deck took 68 to 119 s from its run file to its log, 17.8 processor minutes for the 12, and each idle deck 2 s. The unit tests took 331 s there, where they took 187 s at commit 745bf7e, and 377 s in the run above with the handover's new stand-ins.
+- The channel's decks take 66 drive decks, 12 stress decks and 2 idle decks of about 2 s at the slowest time of each row. The projection assumes that the workers never wait, which the measured CI runs do not bear out, as the table above shows.
+- The extracted cells come from `signoff extract` with capacitance only, and `python3 -m spud.extraction` merges the fingers that Magic extracts one by one into instances with `m`. Without the merge the extracted drive deck took 53.7 to 67.0 s on the old decks.
+- The drive deck keeps within the plan's 45 processor seconds with the extracted cells, and the stress deck within its 100 s. The extracted channel will also hold the H-bridge, capacitor 4's switches, the MiM units and its wiring, and stands on the pending list as planned:run:channel_extracted_deck_time until its decks are measured.
+- With the flip switch's resistance the channel would not fit CI, on 2 cores or on 8. The plan extracts the channel with capacitance only and leaves the resistance to the flip switch's own sign-off.
 
-- On the schematic, CI fits within 60 minutes on 2 cores, with about 7 minutes to spare, as the run above shows. Its channel check took 37 minutes. The table gives 19 minutes for the drive decks and the stress decks add 9, and we did not look into the rest of the difference.
-- With either extracted netlist the channel alone would take CI past 60 minutes on 2 cores. This stands on the pending list as planned:run:channel_extracted_deck_time.

@@ -86,7 +86,7 @@ The deck writes drive.txt in its run folder, and `python3 -m spud.drive` turns i
 
 ### Solver
 
-The deck uses KLU and a truncation tolerance of 2, with `tran 2n` and `uic`. At 3 one class-D period at tt, 125 C, 1.98 V read 0.9% low in a six-period run, and 1 took 40% longer. At ss_low, −40 C, 1.62 V no figure moved by more than 0.1% between 1 and 2.
+The deck uses KLU, `tran 2n` and `uic`, and ngspice's device bypass, which lets a device whose terminals have not moved keep its last evaluation. The class-D run takes a truncation tolerance of 2. At 3 one class-D period at tt, 125 C, 1.98 V read 0.9% low in a six-period run, and 1 took 40% longer. At ss_low, −40 C, 1.62 V no figure moved by more than 0.1% between 1 and 2. The recycling run takes 3, which the control section sets before its run. The section "Deck time" below gives what bypass and the recycling tolerance cost in figures and save in time.
 
 ## Idle bench
 
@@ -112,6 +112,7 @@ benches/adiabatic_channel_stress.sp runs the channel through the cases below and
 - The supply ramps in 1 µs. That is faster than we expect of the channel's supply, and the figures that a ramp moves come from coupling, which a slower ramp lessens. In runs composed as signoff composes them, outside it, at ff_low, −40 C, 1.98 V, 10 µs ramps gave a junction figure of 0.422 V against 0.514 V with 1 µs ramps, before the low-side change below.
 - `make benches` writes build/bench/channel_stress_probes.spice from the three netlists, a `.save` for each of the 185 nets that the measurement reads. Without it ngspice also saved the models' 924 internal body nodes, and in the same runs with 10 µs ramps the deck wrote 244 MB, against 38 MB with the list.
 - The hold time of the held figure is the 0.5 ns of the flip switch's stress row. The output dip counts an output as held while its low-side phase input is above half of VDD.
+- Both runs use KLU, a truncation tolerance of 2, device bypass and `tran 2n`, set in the sequencer file.
 - The plan runs the stress bench at the drive bench's 24 points. The rows take the 12 at 1.98 V, where stress is highest, so the bench runs there only.
 - benches/adiabatic_channel_stop_into_idle.sp stops the drive at the end of the second plateau +, with no short state, and records until 4.5 µs after the stop with VDD up. It is case 1 of issue 6 and finding R2 of the flip switch review. It is not a row. tests/test_channel_stress.py runs it at ff_low, −40 C, 1.98 V with the channel's stress measurement, and requires a held figure more than 0.3 V above the 1.98 V limit, the excursion that the review predicted, after the stop, and an output as far past a rail. The steady period before the stop reaches about 2.16 V on its own.
 - In the sign-off run named under Results, the capacitors of the real channel sat at 3.1 mV at most when the cold start began, at ff_low, 125 C.
@@ -119,13 +120,13 @@ benches/adiabatic_channel_stress.sp runs the channel through the cases below and
 
 ## Results
 
-`signoff run signoff/adiabatic_channel.toml` on the schematic gave the figures below, in a run on 6 cores of the tree of commit 2c87381, whose flip switch has the 1.0 µm XSLOW nfet that the design notes "Flip switch" describe under the handover. The run ends OPEN, because no row has an extracted figure yet. The figures before that change come from the run of commit 73f3674 and the CI run on a clean clone of commit 779fae1, which agreed.
+`signoff run signoff/adiabatic_channel.toml` on the schematic gave the figures below, in a run on 6 cores of a clean clone of commit d420442, with the faster decks of the section "Deck time". The run ends OPEN, because no row has an extracted figure yet. The same section compares every figure with the run of commit 61b355c. The figures before the flip switch's 1.0 µm XSLOW nfet, which the design notes "Flip switch" describe under the handover, come from the run of commit 73f3674 and the CI run on a clean clone of commit 779fae1, which agreed.
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
 | vflip_ratio | at least 0.60 | 0.6119 | sf_low, −40 C, 1.62 V |
 | steady_state | at most 0.5% | 0.28% | ss_high, 125 C, 1.62 V |
-| charge_steady_state | at most 0.5% | 0.29% | ss_high, 125 C, 1.62 V |
+| charge_steady_state | at most 0.5% | 0.30% | ss_high, 125 C, 1.98 V |
 | charge_ratio | at most 0.45 | 0.434 | ff_low, 125 C, 1.98 V |
 | yield, 40 samples | at least 0.95 | 1.0, every sample passes | ss_low |
 | idle_leakage | at most 1 µA | 0.029 µA | tt, 27 C, 1.98 V |
@@ -133,15 +134,15 @@ benches/adiabatic_channel_stress.sp runs the channel through the cases below and
 | charge_model_check | at most 10% | 16.8%, missed | tt |
 | idle_op_check | at most 10% | 0.31% | tt, 27 C, 1.98 V |
 | channel_stress | at most 1.98 V | 2.160 V, missed at all 12 points | ff_low, −40 C |
-| channel_stress_peak | at most 1.98 V | 2.286 V, missed at all 12 points | ss_high, −40 C |
+| channel_stress_peak | at most 1.98 V | 2.263 V, missed at all 12 points | ss_high, −40 C |
 | junction_forward_bias | at most 0.3 V | 0.587 V, missed at all 12 points | sf_low, −40 C |
-| output_dip | at most 0.2 V | 0.199 V | ff_low, 125 C |
+| output_dip | at most 0.2 V | 0.200 V | ff_low, 125 C |
 | efficiency_vs_equation, stretch | at most 15% | 34.1 to 45.7%, missed | every point |
 | no_nonoverlap_charge_ratio | at most 0.45 | 0.387 | ff_low, −40 C, 1.98 V |
 
 - The stress rows are taken at 1.98 V only, at −40 and 125 C.
 - vflip_ratio spans 0.6119 to 0.6416, and charge_ratio 0.380 to 0.434. The cold low-RC points are the weak end of Vflip, and the hot fast points the weak end of charge_ratio.
-- The 40 samples at ss_low give vflip_ratio 0.6148 to 0.6173, charge_ratio 0.396 at most, and a pass margin of 2.46% at least, 2.63% on average with a standard deviation of 0.10%. Before the flip switch's change they gave 0.6077 to 0.6113 and a margin of 1.28% at least.
+- The 40 samples at ss_low give vflip_ratio 0.6147 to 0.6172, charge_ratio 0.396 at most, and a pass margin of 2.45% at least, 2.63% on average with a standard deviation of 0.11%. Before the flip switch's change they gave 0.6077 to 0.6113 and a margin of 1.28% at least.
 - idle_leakage reads 0.019 µA at 1.8 V. The area has no figure yet, because it needs the layout.
 - The slower low-side turn-on of commit 73f3674 raised charge_ratio at ff_low, 125 C, 1.98 V from 0.430 to 0.436, charge_model_check from 16.0% to 17.6% and no_nonoverlap_charge_ratio from 0.387 to 0.389, lowered the largest charge_ratio of the samples from 0.414 to 0.398, and lowered the largest output dip from 0.232 to 0.198 V, against the CI run of commit 745bf7e and the stress runs before the change. The other drive figures of the table moved by less than their last digit.
 
@@ -151,7 +152,7 @@ The worst figure at every point comes from one of four places.
 
 - **Held outputs below VSS.** An output that its low side holds dips below VSS at each sharing step, most at the cold start's first discharge step and at the end of the discharge staircase, when the other low side turns on. The high-side pfet of that output has its gate at VDD, so it sees VDD plus the dip. When the stop sequence ends, the turn-off of both low sides takes the floating outputs about 0.17 V below VSS, where they stay for microseconds. That gives the held figure of 2.135 to 2.160 V, on XPH after the stop sequence at −40 C and on XNH at the cold start's first discharge step at 125 C. As long as the plan allows a dip of up to 0.2 V, the held row at a 1.98 V supply cannot be met.
 - **DELAYED inside the non-overlap cells of PH and NH.** When a phase input falls in 0.1 ns, OUT_BAR and GATE_MID rise within about 50 ps and pull DELAYED, which is high and held only by a 1 µm inverter, up through the channel of XGATE_NB. It reaches about 2.2 V for some 40 ps, which sets the instantaneous figure at six of the 12 points. nonoverlap_cell has no stress row of its own.
-- **XCASCODE of the flip switches of capacitor 1.** They turn off with CAP near 0.80 VDD and GATE near 3.24 V, and the stack pulls STACK_UPPER down before GATE has come down. XCASCODE holds up to 2.286 V for a moment, which sets the instantaneous figure at the other six points, the worst at ss_high, −40 C. With the 0.42 µm XSLOW nfet before the change it held 1.95 to 2.12 V, under DELAYED's figure.
+- **XCASCODE of the flip switches of capacitor 1.** They turn off with CAP near 0.80 VDD and GATE near 3.24 V, and the stack pulls STACK_UPPER down before GATE has come down. XCASCODE holds up to 2.263 V for a moment, which sets the instantaneous figure at the other six points, the worst at ss_high, −40 C. It read 2.286 V there before the decks took device bypass. With the 0.42 µm XSLOW nfet before the change it held 1.95 to 2.12 V, under DELAYED's figure.
 - **XCHARGE of the flip switches.** Its source is on VDD and its well on BOOST_TOP. In the 1 µs power-up BOOST_TOP lags VDD by up to 0.59 V at −40 C until the pfet conducts, and at 125 C it falls up to 0.38 V below VDD when a switch turns off in the cold start's first charge staircase, 0.41 V before the flip switch's change. That sets the junction figure at every point. In the run of commit 73f3674, the stress measurement on the warm run's file alone gave 0.284 V at tt, 125 C, on XTRACK of a flip switch at the end of the power-down.
 
 ### Stop into idle
@@ -160,7 +161,7 @@ tests/test_channel_stress.py ran benches/adiabatic_channel_stop_into_idle.sp at 
 
 ### Second calculation of charge_ratio
 
-charge_model_check compares charge_ratio at tt with SPUD's supply-charge model for the drawn sizes. In the run named above the channel gives 139.9 pC a period in recycling mode and 364.3 pC in class-D at tt, 0.384. The model gives 118.8 and 361.4 pC, 0.329, so the row reads 16.8% and is unmet. Before the flip switch's change, in the run of commit 73f3674, recycling took 140.9 pC and the row read 17.6%. Before the low-side change, in the CI run of commit 745bf7e, class-D took 368.9 pC and the row read 16.0%. On that earlier netlist we split the supply in a probe copy of the netlist, with a 0 V source in front of the two high-side pfets, to see where the difference comes from.
+charge_model_check compares charge_ratio at tt with SPUD's supply-charge model for the drawn sizes. In the run named above the channel gives 139.9 pC a period in recycling mode and 364.4 pC in class-D at tt, 0.384. The model gives 118.8 and 361.4 pC, 0.329, so the row reads 16.8% and is unmet. Before the flip switch's change, in the run of commit 73f3674, recycling took 140.9 pC and the row read 17.6%. Before the low-side change, in the CI run of commit 745bf7e, class-D took 368.9 pC and the row read 16.0%. On that earlier netlist we split the supply in a probe copy of the netlist, with a 0 V source in front of the two high-side pfets, to see where the difference comes from.
 
 | | recycling | class-D |
 |---|---|---|
@@ -175,29 +176,121 @@ charge_model_check compares charge_ratio at tt with SPUD's supply-charge model f
 
 ### The no_nonoverlap fault
 
-tests/faults/no_nonoverlap.patch takes the eight flip-phase non-overlap cells out of the template and connects each flip phase straight to its switch. The H-bridge phases keep their cells. Its row, no_nonoverlap_charge_ratio, is the locked charge_ratio limit at ff_low, −40 C, 1.98 V only. The clean channel reads 0.387 there and the patched one 0.539 in the run named above, and signoff's fault check passed. tests/test_faults.py checks that the patch still applies to the template and leaves only the four bridge cells.
+tests/faults/no_nonoverlap.patch takes the eight flip-phase non-overlap cells out of the template and connects each flip phase straight to its switch. The H-bridge phases keep their cells. Its row, no_nonoverlap_charge_ratio, is the locked charge_ratio limit at ff_low, −40 C, 1.98 V only. The clean channel reads 0.387 there and the patched one 0.540 in the run named above, and signoff's fault check passed. tests/test_faults.py checks that the patch still applies to the template and leaves only the four bridge cells.
 
 ## Deck time
 
-We ran one drive deck at ss_low, −40 C, 1.62 V on one thread. The extracted versions put the cells' extracted netlists from `signoff extract` into the channel's schematic in place of their schematics. They were run on an earlier state of this netlist, with 0.15 µm pfets and a truncation tolerance of 1, on a machine shared with other simulations.
+Once the channel is drawn, every deck of its sign-off runs on the extraction: 66 drive decks (the 24 points, the 40 samples, tt for the model rows and the fault's point), 12 stress decks and 2 idle decks. The plan gives them 40 of CI's 60 minutes on 2 cores. That allows 45 processor seconds for a drive deck and 100 s for a stress deck, measured with the extracted flip_switch and nonoverlap_cell put into the channel with capacitance only, at ss_low, −40 C, 1.62 V on one thread.
 
-| version | processor time | figures |
+### How we measured
+
+- We took the run folders of two runs of `signoff run signoff/adiabatic_channel.toml` on clean clones, of commit 61b355c for the old decks and of commit d420442 for the new ones, and ran each run file again with ngspice on one core. The processor time is the user plus system time of the ngspice process.
+- The old and the new version of a deck ran side by side on cores 0 and 1, with the other six cores idle, so that both saw the same machine.
+- For the extracted cells we replaced the flip_switch and nonoverlap_cell subcircuits in the run folder's cells.spice by their extractions. `signoff extract` wrote them in a copy of the cells' configurations with `parasitics = "c"`, or with the flip switch's own `"rc"` for the resistance runs, where nonoverlap_cell kept capacitance only. The old decks took Magic's netlists as they are and the new ones the same netlists merged by `python3 -m spud.extraction`.
+- The stress rows run at 1.98 V only. The stress deck at 1.62 V is the 1.98 V run file of the same point with the supply parameter changed.
+
+### What changed
+
+| lever | taken | what it does |
 |---|---|---|
-| schematic, a later netlist with the 0.42 µm XSLOW nfet, tolerance 2, machine otherwise idle | 34 s | vflip_ratio 0.6096, charge_ratio 0.3895, the figures of its sign-off run |
-| schematic, earlier netlist, tolerance 1 | 64 s | vflip_ratio 0.6089, charge_ratio 0.3810 |
-| flip_switch with resistance, nonoverlap_cell capacitance only | 500 s | vflip_ratio 0.5961, charge_ratio 0.3972, vflip drift 0.53% |
-| both cells with resistance | 588 s | vflip_ratio 0.5960, charge_ratio 0.3975 |
-| both cells capacitance only | 135 s | vflip_ratio 0.5925, charge_ratio 0.3987, vflip drift 0.61% |
+| device bypass | yes, both decks | `.option bypass=1`. A device whose terminals have not moved since its last evaluation keeps it, which most of the channel's devices do on most steps. |
+| recycling tolerance | yes, drive deck | The recycling run takes a truncation tolerance of 3 and class-D keeps 2. `option trtol` in the control section sets each before its run. |
+| merged fingers | yes, for extracted netlists | `python3 -m spud.extraction` joins the fingers that Magic extracts one by one into one instance with `m`, when they share gate, bulk, model, size and both diffusion nets. The extracted flip_switch goes from 64 devices to 30 and nonoverlap_cell from 15 to 12, the counts of their schematics. |
+| larger step ceiling | no | see below |
+| fewer periods | no | see below |
+| other solver options | no | see below |
+| fewer, wider fingers | no | merged fingers reach the schematic's instance count without a new layout of either cell |
 
-- The sign-off run of commit 2c87381, with the 1.0 µm XSLOW nfet, reads vflip_ratio 0.6157 and charge_ratio 0.3851 at this point on the schematic. We did not rerun the extracted versions with it.
-- The extracted cells take Vflip under the 0.60 limit and the drift over 0.5% at this point. The layout issue has to win that back, with wider switches or shorter wiring inside the flip switch.
-- Without the tight tolerance the capacitance-only deck took 70 s, but it moved the class-D charge by 2% and charge_ratio by 0.010, so we did not take it.
+The merge is exact for a capacitance-only extraction. ngspice multiplies an instance with `m` exactly, and each side of the merged instance takes the mean diffusion area and perimeter of its fingers on that net, which gives the same junction charge in sum. tests/test_extraction.py simulates four fingers and two MiM units against their merge and requires the same drain current, gate charge and capacitor charge within 1e-5. `nf` would not do. Written as one instance with `nf=24`, the main switch's 24 fingers drew 19% more current at a gate of 0.81 V than the 24 fingers at ss, −40 C, and 14% more at tt, 27 C, and 0.5% less at full gate drive, in a deck outside the tests. The kit's models see another device when the fingers are counted by `nf`. The schematics count them that way, so they carry that difference from the layout too. We have not looked into it further.
+
+`signoff run` on a copy of the flip switch's configuration with `parasitics = "c"` and `extracted` set to the merged netlist passed lvs and pex, so signoff takes the merged netlist as the project's own extraction.
+
+### Times
+
+| deck | netlist | old deck | new deck |
+|---|---|---|---|
+| drive, ss_low, −40 C, 1.62 V | schematic | 33.4 s | 26.4 s |
+| drive, tt, 27 C, 1.8 V | schematic | 34.7 s | 25.6 s |
+| drive, sample 18 at ss_low | schematic | 33.5 s | 25.3 s |
+| stress, ss_high, −40 C, 1.98 V | schematic | 57.5 s | 41.8 s |
+| stress, ss_low, −40 C, 1.98 V | schematic | 54.2 s | 38.7 s |
+| drive, ss_low, −40 C, 1.62 V | extracted cells, capacitance | 53.7 s, Magic's netlists | 25.7 s, merged |
+| drive, ff_low, 125 C, 1.98 V | extracted cells, capacitance | 67.0 s, Magic's netlists | 26.7 s, merged |
+| stress, ss_low, −40 C, 1.62 V | extracted cells, capacitance | 76.6 s, Magic's netlists | 38.9 s, merged |
+| stress, ss_low, −40 C, 1.98 V | extracted cells, capacitance | 86.7 s, Magic's netlists | 42.2 s, merged |
+| drive, ss_low, −40 C, 1.62 V | flip switch with resistance | 311.1 s | 265.4 s |
+| stress, ss_low, −40 C, 1.62 V | flip switch with resistance | 303.2 s | 271.7 s |
+
+- With the extracted cells the drive deck takes 26.7 s at most of the two points, against the budget of 45 s, and the stress deck 42.2 s against 100 s.
+- Bypass takes 11 to 16% off a schematic drive deck and 28 to 32% off a stress deck, in pairs of the runs of 61b355c and a5cfa21 that shared the machine with six other simulations. The recycling tolerance takes a further 3 to 11% off the drive deck, in pairs of runs with and without it.
+- Merging takes about 30% off the extracted drive deck on its own, in runs that shared the machine, and with bypass the extracted cells cost no more than the schematic.
+- Fingers cannot be merged in a resistance extraction, where each finger has nets of its own, and bypass saves little there. The plan extracts the channel with capacitance only for that reason.
+
+### Figures before and after
+
+On the schematic we compared every figure that the two sign-off runs printed, at every point and sample, from the post script's output in each run folder and from spec/values.csv. The run of d420442 ended SIGNOFF OPEN like that of 61b355c, and the no_nonoverlap fault still failed its row, with 0.5399 against 0.45.
+
+| figure | largest change | where |
+|---|---|---|
+| vflip_ratio | 0.00026 | ss_high, 125 C, 1.98 V, 0.64079 to 0.64106 |
+| charge_ratio | 0.0010 | sample 12, 0.38678 to 0.38778, and 0.0009 at ss_high, 125 C, 1.98 V among the points |
+| pass_margin | 0.98% | sf_low, −40 C, 1.98 V |
+| vflip_model_error_pct | 1.0%, 0.04 percentage points | ss_high, 125 C, 1.98 V |
+| charge_model_error_pct | 1.7%, 0.30 percentage points, beyond 1% at 7 of 65 decks | sample 12 |
+| efficiency figures | 0.27% | sample 17 |
+| vflip_drift_pct | 0.015 percentage points | ss_high, −40 C, 1.98 V |
+| charge_drift_pct | 0.139 percentage points | ss_low, 125 C, 1.62 V, 0.012 to 0.151% |
+| stress_max_v | 1 mV | fs_low and sf_low, 125 C |
+| stress_peak_v | 23 mV, 1.0% | ss_high, −40 C, 2.286 to 2.263 V |
+| stress_junction_forward_v | 4 mV, 1.1% | tt, 125 C, 0.360 to 0.356 V |
+| stress_output_dip_v | 2 mV, 1.2% | tt, −40 C, 0.165 to 0.167 V |
+| idle figures | none | |
+
+- vflip_ratio and charge_ratio stay within 0.002 everywhere.
+- The two drift figures are differences of two nearly equal figures, so we give their changes in percentage points. They are beyond 1% relative at 45 and 65 of 65 decks. Against a run at ss_low, −40 C, 1.62 V with a tolerance of 1 and a relative tolerance of 2e-4, the old deck read charge drift 0.151% and the new one 0.103%, where the tight run read 0.106%. The worst drifts moved from 0.277 to 0.275% and from 0.286% at ss_high, 125 C, 1.62 V to 0.297% at ss_high, 125 C, 1.98 V, against the rows' 0.5%.
+- The two model errors are beyond 1% relative at 8 decks, by 0.30 percentage points at most. charge_model_check, the row that reads one of them, moved from 16.83 to 16.83% at tt.
+- The stress figures are printed to the millivolt, so 1 to 4 mV of junction and dip figures of 0.16 to 0.36 V are just beyond 1%. The peak is the top of a spike tens of picoseconds wide, and bypass moved it by 23 mV at ss_high, −40 C and 13 mV at ss_low, −40 C. output_dip now reads 0.200 V at ff_low, 125 C, 1.98 V, its limit, where it read 0.199 V.
+- The worst figure of each row kept its point, but for charge_steady_state.
+
+With the extracted cells we compared the two points of the table above.
+
+| figure | ss_low, −40 C, 1.62 V, old to new | ff_low, 125 C, 1.98 V, old to new |
+|---|---|---|
+| vflip_ratio | 0.60207 to 0.60197 | 0.60943 to 0.60950 |
+| charge_ratio | 0.40098 to 0.40113 | 0.44903 to 0.44805 |
+| vflip_drift_pct | 0.411 to 0.422% | 0.272 to 0.277% |
+| charge_drift_pct | 0.239 to 0.323% | 0.173 to 0.037% |
+| stress at 1.62 V, held and peak | 1.723 and 1.769 V to 1.724 and 1.765 V | |
+| stress at 1.98 V, held and peak | 2.097 and 2.167 V to 2.099 and 2.167 V | |
+
+- vflip_ratio and charge_ratio move by 0.001 at most. With the extracted cells charge_ratio comes within 0.002 of its 0.45 limit at ff_low, 125 C, 1.98 V, and vflip_ratio within 0.002 of its 0.60 at ss_low, −40 C, 1.62 V. Neither has margin for the channel's own wiring.
+- With the flip switch's resistance the drive deck read vflip_ratio 0.6047 and 0.6048 and charge_ratio 0.4003 and 0.4001, old and new. Its stress decks ran, but the stress measurement failed on both, because the decks save the schematic's nets and the resistance extraction splits each net of the flip switch into pieces. The pending row planned:bench:stress_net_list holds that.
+
+### Levers not taken
+
+- **A larger step ceiling.** The plateaus hold few of the drive deck's steps. At ss_low, −40 C, 1.62 V the recycling run took 8,103 steps, and about 1,440 of them fell on the plateaus, while each of the 40 phase edges of a period took about 55. A ceiling of 10 ns on the recycling run alone moved charge_steady_state from 0.29 to 0.05% at ss_high, 125 C, 1.62 V and from 0.02 to 0.24% at ff_low, 125 C, 1.98 V, and its saving was smaller than the spread between runs that shared the machine. On the stress deck a ceiling of 10 ns raised the held figure by 10 mV and saved 16%, and one of 50 ns raised the held figure from 2.150 to 2.268 V and the peak from 2.239 to 2.268 V, and took longer.
+- **Fewer periods.** A drive deck with two recycling periods in place of three would read the drift between the first two. From the per-period figures of the three-period deck, that reads 1.19% on Vflip and 1.56% on the recycling charge at ss_high, 125 C, 1.62 V, against the 0.5% of both rows. The single factor of 0.925 leaves the high-MiM corners 4% below their own staircase, and the error falls by about a factor of five a period. Fewer periods need pre-charge levels that follow the corner, which the planned prediction of the staircase by SPUD's models brings.
+- **Other solver options.** We ran each at ss_low, −40 C, 1.62 V and at ss_high, 125 C, 1.62 V on the old deck, side by side with the old deck itself, and the two tolerances of the last row also on the new deck.
+
+| option | time | figures |
+|---|---|---|
+| relative tolerance 2e-3 | −22% at ss_low | class-D charge 1.9% high, charge_steady_state 1.00% at ss_high |
+| charge tolerance 1e-13 | −35 and −36% | charge_steady_state 0.79% at ss_high, charge_ratio 0.004 low there |
+| truncation tolerance 3 in both runs | −12 and −21% | charge_steady_state 0.42% and charge_ratio 0.0016 low at ss_high, and class-D 0.9% low at tt, 125 C, 1.98 V as the drive bench's solver section says |
+| Gear integration | +28 and +14% | charge_ratio 0.0017 low at ss_high |
+| iteration limit of 30 a step | no change | the same figures to the last digit, also at ff_low, 125 C, 1.98 V, so the rejected steps are rejected on truncation error |
+| absolute tolerance 1e-10 or voltage tolerance 1e-5 | 0 to −15% on the old deck, none on the new one | charge_ratio within 0.0003 |
+
+### Cost in CI
+
+The README's section "CI time" projects these deck times onto CI. The extracted channel will also hold the H-bridge, capacitor 4's switches, 88 MiM units and the wiring between them. Merged, its device count is about that of the schematic, so we expect its decks near the times above. The layout has to confirm that, and the pending row planned:run:channel_extracted_deck_time stays until it does.
 
 ## Open points
 
 - In class-D mode the two sides of a pair do not turn on together at every corner, and the floating load drags an output past a rail. With the 20 µm pull-up it reached 0.68 V below VSS at sf_low, −40 C, 1.62 V and 0.46 V above VDD at fs_low, 125 C, 1.98 V. The 8 µm pull-up took it to 1.04 and 1.05 V above VDD at those two points, as the section on choices says, and we did not probe the other 22 again. The stress bench runs recycling mode only, so no row sees it, and it stands on the pending list.
 - channel_stress, channel_stress_peak and junction_forward_bias are unmet on the schematic at all 12 points, for the three causes under Results. We made no attempt at them in this issue. A dummy switch against the low sides' turn-off charge, a stronger restore inverter in nonoverlap_cell and a well for XCHARGE that follows the higher of VDD and BOOST_TOP are the ways in that we see, and the held row cannot be met while a held output may dip at all.
-- output_dip reads 0.199 V at ff_low, 125 C, 1.98 V against its 0.2 V limit. The stress figures are printed to the millivolt, the solver's resolution, so that margin is about one printed step.
+- output_dip reads 0.200 V at ff_low, 125 C, 1.98 V, its 0.2 V limit, and read 0.199 V before the decks took device bypass. The stress figures are printed to the millivolt, the solver's resolution, so the row passes with no printed margin.
 - The stress decks save the nets that `spud bench` lists from the schematic netlists. An extracted channel with other inner nets will fail its stress measurement until the list comes from the netlist that the run simulates.
+- With the extracted cells put into the schematic, charge_ratio reads 0.448 at ff_low, 125 C, 1.98 V and vflip_ratio 0.602 at ss_low, −40 C, 1.62 V, within 0.002 of both limits before the channel's own wiring is extracted.
 - The pre-charge factor of 0.925 fits this channel. A channel much nearer the ideal staircase starts further off, and the ideal-switch stand-in of the tests drifts 0.58% in three periods for that reason.
 - The flip switch's handover row shows no overlap at the levels of the handovers between capacitors 3 and 2, each switch with 10 mV across. The channel's own bias, the levels of a cold start, and the handovers with capacitor 4's nfet and the H-bridge have no bench of their own and stand on the pending list.
