@@ -95,15 +95,15 @@ The folders of parts that are not built yet, such as rules/, xschem/ and verilog
 
 ## CI time
 
-We ran `.ci/run` on a clean clone at commit e6267a0, with an empty HOME, pinned to 2 cores with `taskset -c 0,1`. For part of the run a sign-off and a review's simulations ran on the other six cores. It passed, with the channel and the flip switch at SIGNOFF OPEN and the non-overlap cell at SIGNOFF PASS. Processor time is user plus system time. The wall times of the three spec checks are the ones that signoff prints. The deck times come from rerunning run folders of the sign-offs on one core.
+We ran `.ci/run` on a clean clone at commit 6ff03b5, with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, with no other simulation on the machine. It passed, with the channel and the flip switch at SIGNOFF OPEN and the non-overlap cell at SIGNOFF PASS. Processor time is user plus system time. The wall times of the three spec checks are the ones that signoff prints. The deck times come from rerunning run folders of the sign-offs on one core.
 
 | run | wall time on 2 cores | processor time |
 |---|---|---|
-| `.ci/run`, all of it | 53 min 15 s | 100.2 min |
-| unit tests within it, 310 | 377 s | |
-| spec check of `signoff run signoff/flip_switch.toml` | 489 s | |
-| spec check of `signoff run signoff/nonoverlap_cell.toml` | 62 s | |
-| spec check of `signoff run signoff/adiabatic_channel.toml`, on the schematic | 37 min | |
+| `.ci/run`, all of it | 27 min 25 s | 54.0 min |
+| unit tests within it, 329 in two halves side by side | 2 min 22 s | |
+| spec check of `signoff run signoff/flip_switch.toml` | 261 s | |
+| spec check of `signoff run signoff/nonoverlap_cell.toml` | 38 s | |
+| spec check of `signoff run signoff/adiabatic_channel.toml`, on the schematic | 1,173 s | |
 | one extracted flip_switch resistance deck with its twin, ss_low, −40 C, 1.62 V, one thread, at commit 2aa6df0 | | 11 s |
 | one extracted flip_switch stress deck, ss_low, −40 C, 1.98 V, nine turn-ons, one thread, at commit 67e835e | | 23 s |
 | one extracted flip_switch handover deck, two level pairs with twins, ss_low, 125 C, 1.62 V, one thread, at commit 2aa6df0 | | 14 s |
@@ -122,7 +122,8 @@ The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mis
 | extracted cells, flip switch with resistance | 265 s | 272 s at 1.62 V | 346 processor minutes | 173 min | 43 min |
 | schematic, decks of commit 61b355c | 33.4 to 34.7 s | 54.2 to 57.5 s | 50 processor minutes | 25 min | 6 min |
 
-- The channel's decks take 66 drive decks, 12 stress decks and 2 idle decks of about 2 s at the slowest time of each row. The projection assumes that the workers never wait, which the measured CI runs do not bear out, as the table above shows.
+- The channel's decks take 66 drive decks, 12 stress decks and 2 idle decks of about 2 s at the slowest time of each row, and the projection assumes that the two workers never wait. The CI run above took 19 min 33 s for the channel's spec check, as projected.
+- Earlier CI runs took 46 to 59 minutes, of which 35 to 42 went to the channel's spec check, at commits 61b355c, e6267a0 and 9baaa71 with the decks of the last row. Other simulations shared the machine during those runs, and the same decks took about 30% longer in our runs beside six others than in pairs on an otherwise idle machine.
 - The extracted cells come from `signoff extract` with capacitance only, and `python3 -m spud.extraction` merges the fingers that Magic extracts one by one into instances with `m`. Without the merge the extracted drive deck took 53.7 to 67.0 s on the old decks.
 - The drive deck keeps within the plan's 45 processor seconds with the extracted cells, and the stress deck within its 100 s. The extracted channel will also hold the H-bridge, capacitor 4's switches, the MiM units and its wiring, and stands on the pending list as planned:run:channel_extracted_deck_time until its decks are measured.
 - With the flip switch's resistance the channel would not fit CI, on 2 cores or on 8. The plan extracts the channel with capacitance only and leaves the resistance to the flip switch's own sign-off.

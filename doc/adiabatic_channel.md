@@ -185,7 +185,7 @@ Once the channel is drawn, every deck of its sign-off runs on the extraction: 66
 ### How we measured
 
 - We took the run folders of two runs of `signoff run signoff/adiabatic_channel.toml` on clean clones, of commit 61b355c for the old decks and of commit d420442 for the new ones, and ran each run file again with ngspice on one core. The processor time is the user plus system time of the ngspice process.
-- The old and the new version of a deck ran side by side on cores 0 and 1, with the other six cores idle, so that both saw the same machine.
+- The old and the new version of a deck ran side by side on cores 0 and 1, so that both saw the same machine. The other six cores were idle, but for the pair of stress decks with resistance, which shared the machine with up to six other simulations.
 - For the extracted cells we replaced the flip_switch and nonoverlap_cell subcircuits in the run folder's cells.spice by their extractions. `signoff extract` wrote them in a copy of the cells' configurations with `parasitics = "c"`, or with the flip switch's own `"rc"` for the resistance runs, where nonoverlap_cell kept capacitance only. The old decks took Magic's netlists as they are and the new ones the same netlists merged by `python3 -m spud.extraction`.
 - The stress rows run at 1.98 V only. The stress deck at 1.62 V is the 1.98 V run file of the same point with the supply parameter changed.
 
@@ -224,7 +224,7 @@ The merge is exact for a capacitance-only extraction. ngspice multiplies an inst
 - With the extracted cells the drive deck takes 26.7 s at most of the two points, against the budget of 45 s, and the stress deck 42.2 s against 100 s.
 - Bypass takes 11 to 16% off a schematic drive deck and 28 to 32% off a stress deck, in pairs of the runs of 61b355c and a5cfa21 that shared the machine with six other simulations. The recycling tolerance takes a further 3 to 11% off the drive deck, in pairs of runs with and without it.
 - Merging takes about 30% off the extracted drive deck on its own, in runs that shared the machine, and with bypass the extracted cells cost no more than the schematic.
-- Fingers cannot be merged in a resistance extraction, where each finger has nets of its own, and bypass saves little there. The plan extracts the channel with capacitance only for that reason.
+- Fingers cannot be merged in a resistance extraction, where each finger has nets of its own. Bypass alone saved nothing on the drive deck with the flip switch's resistance, 364.5 s with it against 363.1 s without in a pair of runs that shared the machine, so the saving in the table comes from the recycling tolerance. The plan extracts the channel with capacitance only.
 
 ### Figures before and after
 
@@ -248,7 +248,7 @@ On the schematic we compared every figure that the two sign-off runs printed, at
 
 - vflip_ratio and charge_ratio stay within 0.002 everywhere.
 - The two drift figures are differences of two nearly equal figures, so we give their changes in percentage points. They are beyond 1% relative at 45 and 65 of 65 decks. Against a run at ss_low, −40 C, 1.62 V with a tolerance of 1 and a relative tolerance of 2e-4, the old deck read charge drift 0.151% and the new one 0.103%, where the tight run read 0.106%. The worst drifts moved from 0.277 to 0.275% and from 0.286% at ss_high, 125 C, 1.62 V to 0.297% at ss_high, 125 C, 1.98 V, against the rows' 0.5%.
-- The two model errors are beyond 1% relative at 8 decks, by 0.30 percentage points at most. charge_model_check, the row that reads one of them, moved from 16.83 to 16.83% at tt.
+- The two model errors are beyond 1% relative at 8 decks, by 0.30 percentage points at most. charge_model_check, the row that reads one of them, moved from 16.829 to 16.826% at tt.
 - The stress figures are printed to the millivolt, so 1 to 4 mV of junction and dip figures of 0.16 to 0.36 V are just beyond 1%. The peak is the top of a spike tens of picoseconds wide, and bypass moved it by 23 mV at ss_high, −40 C and 13 mV at ss_low, −40 C. output_dip now reads 0.200 V at ff_low, 125 C, 1.98 V, its limit, where it read 0.199 V.
 - The worst figure of each row kept its point, but for charge_steady_state.
 
