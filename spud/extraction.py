@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+from spud.stress import split_tokens
+
 # Magic writes one device per finger. Fingers on the same gate, bulk and pair
 # of diffusion nets become one instance with m, which ngspice multiplies
 # exactly, where nf would change the width that the kit's models see.
@@ -41,7 +43,9 @@ def number(path, line_number, name, text):
 # DEVICES
 
 def split_device(path, line_number, card):
-    fields = card.split()
+    fields = split_tokens(card)
+    if fields is None:
+        raise ExtractionError(f"{path}:{line_number}: unbalanced quote or brace")
     terminals = [field for field in fields[1:] if "=" not in field]
     parameters = {}
     for field in fields[1:]:
@@ -81,7 +85,6 @@ def merge(text, path="netlist"):
         word = card.split()[0].lower() if card.split() else ""
         if word == ".subckt":
             inside, subcircuits = True, subcircuits + 1
-            groups = {}
         elif word == ".ends":
             inside = False
         if not inside or not word.startswith("x"):
@@ -101,8 +104,10 @@ def merge(text, path="netlist"):
         else:
             key = ("device", model.lower(), tuple(nets), tuple(sorted(parameters.items())))
 
+        key = (subcircuits, *key)
         if key not in groups:
-            groups[key] = {"name": name, "nets": nets, "model": model, "parameters": parameters, "members": []}
+            groups[key] = {"card": card, "name": name, "nets": nets, "model": model, "parameters": parameters,
+                           "members": []}
             output.append(key)
         groups[key]["members"].append((nets, parameters))
     if not subcircuits:
@@ -111,33 +116,35 @@ def merge(text, path="netlist"):
         raise ExtractionError(f"{path}: the last .subckt has no .ends")
 
     lines = [f"* Parallel fingers merged by spud.extraction from {path}"]
-    lines += [item if isinstance(item, str) else device_card(item, groups[item]) for item in output]
+    lines += [item if isinstance(item, str) else device_card(groups[item]) for item in output]
     merged = "\n".join(lines) + "\n"
     return merged, count_devices(merged)
 
 
 # Each finger's diffusion is credited to the net it sits on, and the merged
 # instance takes the mean per finger on each side.
-def device_card(key, group):
+def device_card(group):
     members = group["members"]
     count = len(members)
+    if count == 1:
+        return group["card"]
     parameters = dict(group["parameters"])
     nets = group["nets"]
-    if key[0] == "transistor":
-        first, second = key[4]
+    if TRANSISTOR.fullmatch(group["model"]):
+        drain, gate, source, bulk = nets
+        first, second = sorted((drain, source))
         totals = {first: [0.0, 0.0], second: [0.0, 0.0]}
-        for (drain, _, source, _), values in members:
-            totals[drain][0] += float(values["ad"])
-            totals[drain][1] += float(values["pd"])
-            totals[source][0] += float(values["as"])
-            totals[source][1] += float(values["ps"])
-        nets = [first, key[2], second, key[3]]
+        for (finger_drain, _, finger_source, _), values in members:
+            totals[finger_drain][0] += float(values["ad"])
+            totals[finger_drain][1] += float(values["pd"])
+            totals[finger_source][0] += float(values["as"])
+            totals[finger_source][1] += float(values["ps"])
+        nets = [first, gate, second, bulk]
         parameters["ad"] = f"{totals[first][0] / count:.6g}"
         parameters["pd"] = f"{totals[first][1] / count:.6g}"
         parameters["as"] = f"{totals[second][0] / count:.6g}"
         parameters["ps"] = f"{totals[second][1] / count:.6g}"
-    if count > 1:
-        parameters["m"] = str(count)
+    parameters["m"] = str(count)
     fields = [group["name"], *nets, group["model"], *(f"{name}={value}" for name, value in parameters.items())]
     return " ".join(fields)
 

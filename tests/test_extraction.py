@@ -69,6 +69,24 @@ def test_a_device_with_a_multiplier_is_left_alone():
     assert cards["X0"].endswith("m=2")
 
 
+def test_each_subcircuit_merges_its_own_fingers():
+    text = FINGERS.read_text()
+    second = text.replace(".subckt fingers", ".subckt again").replace("* fingers, written", "* again, written")
+    second = second.replace("X9 D B sky130_fd_pr__cap_mim_m3_1 w=30 l=30\n", "")
+    assert second.count("cap_mim_m3_1") == 2
+    merged = merge(text + second)[0]
+    first_half, second_half = merged.split(".subckt again")
+    assert devices(first_half)["X8"].endswith("w=30 l=30 m=2")
+    assert devices(second_half)["X8"].endswith("w=30 l=30")
+    for half in (first_half, second_half):
+        assert devices(half)["X0"].endswith("w=5 l=0.15 m=3")
+
+
+def test_a_single_device_keeps_its_card():
+    cards = devices(merge(FINGERS.read_text())[0])
+    assert cards["X4"] == "X4 D G S B sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15"
+
+
 # GARBLED INPUT
 
 @pytest.mark.parametrize("old, new, message", [
@@ -80,6 +98,7 @@ def test_a_device_with_a_multiplier_is_left_alone():
     (".ends", "", "has no .ends"),
     (".subckt fingers D G S B", "", "no .subckt"),
     ("* fingers, written as Magic extracts a cell", "+ w=5", "follows no card"),
+    ("X11 G other sky130_fd_pr__res_xhigh_po_0p35 l=2.8", "X11 G other sky130_fd_pr__res_xhigh_po_0p35 l={2.8", "unbalanced"),
 ])
 def test_garbled_netlists_fail(old, new, message):
     text = FINGERS.read_text()
