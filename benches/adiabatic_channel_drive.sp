@@ -40,7 +40,8 @@ CPARALLEL outp outn {load_cp} ic={-classd*vdd}
 * of a class-D period steady to 0.01%, which the charge drift row needs. At 3
 * one class-D period at tt, 125 C, 1.98 V read 0.9% low, and 1 costs 40% more
 * time for no figure that moves by more than 0.1%. The recycling run takes 3,
-* set in the control section, which moved no figure by more than 0.001.
+* set in the control section. Against 2 it moved vflip_ratio and charge_ratio
+* by less than 0.001 and the drift figures by up to 0.11 percentage points.
 * Bypass lets a device whose terminals have not moved keep its last
 * evaluation, which most of the channel's devices do on most steps.
 .option klu trtol=2 bypass=1

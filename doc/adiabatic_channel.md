@@ -194,7 +194,7 @@ Once the channel is drawn, every deck of its sign-off runs on the extraction: 66
 | lever | taken | what it does |
 |---|---|---|
 | device bypass | yes, both decks | `.option bypass=1`. A device whose terminals have not moved since its last evaluation keeps it, which most of the channel's devices do on most steps. |
-| recycling tolerance | yes, drive deck | The recycling run takes a truncation tolerance of 3 and class-D keeps 2. `option trtol` in the control section sets each before its run. |
+| recycling tolerance | yes, drive deck | The recycling run takes a truncation tolerance of 3 and class-D keeps 2. `option trtol` in the control section sets each before its run. Between the sign-off runs of a5cfa21 and d420442 it moved vflip_ratio and charge_ratio by less than 0.001 and the drift figures by up to 0.11 percentage points. |
 | merged fingers | yes, for extracted netlists | `python3 -m spud.extraction` joins the fingers that Magic extracts one by one into one instance with `m`, when they share gate, bulk, model, size and both diffusion nets. The extracted flip_switch goes from 64 devices to 30 and nonoverlap_cell from 15 to 12, the counts of their schematics. |
 | larger step ceiling | no | see below |
 | fewer periods | no | see below |
