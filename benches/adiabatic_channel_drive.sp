@@ -97,11 +97,19 @@ meas tran period_3 when v(nh)=half rise=3
 meas tran charge_1 integ i(vsupply) from=$&period_1 to=$&period_2
 meas tran charge_2 integ i(vsupply) from=$&period_2 to=$&period_3
 meas tran load_energy integ load_power from=$&period_2 to=$&period_3
+meas tran outp_max max v(outp) from=$&period_1 to=$&period_3
+meas tran outp_min min v(outp) from=$&period_1 to=$&period_3
+meas tran outn_max max v(outn) from=$&period_1 to=$&period_3
+meas tran outn_min min v(outn) from=$&period_1 to=$&period_3
 let charge_1_pc = -1e12*charge_1
 let charge_2_pc = -1e12*charge_2
 let load_energy_pj = 1e12*load_energy
 echo "classd_charge_1_pc = $&charge_1_pc" >> drive.txt
 echo "classd_charge_2_pc = $&charge_2_pc" >> drive.txt
 echo "classd_load_energy_pj = $&load_energy_pj" >> drive.txt
+echo "classd_outp_max_v = $&outp_max" >> drive.txt
+echo "classd_outp_min_v = $&outp_min" >> drive.txt
+echo "classd_outn_max_v = $&outn_max" >> drive.txt
+echo "classd_outn_min_v = $&outn_min" >> drive.txt
 .endc
 .end

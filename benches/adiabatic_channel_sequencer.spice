@@ -3,12 +3,13 @@
 .include $ROOT/build/bench/channel_stress_probes.spice
 
 * TIMING
-.param recycling=1 classd=0
+.param recycling=1
+.param classd={1 - recycling}
 .param overlap=1n                    $ the sequencer's, each recycling phase rises this early
-.param dead_time=2n                  $ unused in recycling mode
+.param dead_time=2n                  $ between the class-D pairs
 .param edge=0.1n
 .param on={step+overlap-edge}        $ each flip phase's high time
-.param high={vdd}
+.param high={recycling*vdd}
 .param lag=2n
 .param settled=0.925
 .param ramp=1u                       $ supply rise and fall, faster than the channel expects
@@ -35,7 +36,7 @@
 * the times of VSHORT increasing.
 .param idle={stop + shorting*short_time + (1 - shorting)*2*edge}
 .param power_down={idle + idle_time}
-.param precharging={1 - cold}
+.param precharging={(1 - cold)*recycling}
 
 * SUPPLY
 VSUPPLY vdd 0 pwl(0 {(1 - cold)*vdd} {ramp} {vdd} {power_down} {vdd} {power_down + ramp} 0)
@@ -65,11 +66,12 @@ XPRECHARGE outp channel_precharge
 XDUT vdd 0 outp outn ph pl nh nl s1p s2p s3p s4p s1n s2n s3n s4n adiabatic_channel
 
 * TRANSDUCER
-* A warm run starts the motional branch from SPUD's recycling state, a cold one at rest.
+* A warm run starts the motional branch from SPUD's state for its mode, a cold
+* one at rest. In class-D mode CP starts where plateau - leaves it.
 RMOTIONAL outp motional_l {load_r}
-LMOTIONAL motional_l motional_c {load_ls} ic={(1 - cold)*vdd*ls_current_recycling}
-CMOTIONAL motional_c outn {load_cs} ic={(1 - cold)*vdd*cs_voltage_recycling}
-CPARALLEL outp outn {load_cp} ic=0
+LMOTIONAL motional_l motional_c {load_ls} ic={(1 - cold)*vdd*(recycling*ls_current_recycling + classd*ls_current_classd)}
+CMOTIONAL motional_c outn {load_cs} ic={(1 - cold)*vdd*(recycling*cs_voltage_recycling + classd*cs_voltage_classd)}
+CPARALLEL outp outn {load_cp} ic={-classd*vdd}
 
 * SOLVER
 * The drive bench's settings, bypass included.

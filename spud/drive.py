@@ -20,6 +20,10 @@ MEASURED = (
     "classd_charge_1_pc",
     "classd_charge_2_pc",
     "classd_load_energy_pj",
+    "classd_outp_max_v",
+    "classd_outp_min_v",
+    "classd_outn_max_v",
+    "classd_outn_min_v",
 )
 # Supply charges, energies and the supply must be positive in a working run.
 POSITIVE = ("supply_v", "recycling_charge_1_pc", "recycling_charge_2_pc", "recycling_load_energy_pj",
@@ -113,6 +117,14 @@ def drive_figures(measured, spec, capacitances, step, vflip_min, charge_max):
     )
     charge_ratio = measured["recycling_charge_2_pc"] / measured["classd_charge_2_pc"]
 
+    # furthest that either output passes either rail in class-D mode
+    classd_excursion = max(
+        measured["classd_outp_max_v"] - vdd,
+        measured["classd_outn_max_v"] - vdd,
+        -measured["classd_outp_min_v"],
+        -measured["classd_outn_min_v"],
+    )
+
     # charge balance and supply charge of the drawn capacitors on the load
     load = spec.load
     model = channel_model(spec, capacitances, vdd, step)
@@ -134,6 +146,8 @@ def drive_figures(measured, spec, capacitances, step, vflip_min, charge_max):
         "vflip_drift_pct": vflip_drift,
         "charge_drift_pct": charge_drift,
         "charge_ratio": charge_ratio,
+        "classd_charge_pc": measured["classd_charge_2_pc"],
+        "classd_excursion_v": classd_excursion,
         "vflip_model_ratio": model_vflip,
         "vflip_model_error_pct": abs(vflip_ratio - model_vflip) / model_vflip * 100,
         "charge_model_ratio": model_charge,

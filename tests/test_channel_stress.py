@@ -132,6 +132,30 @@ def test_stress_run_records_from_the_steady_period(sequenced):
     assert record <= time[0] < record + 2e-9
 
 
+# CLASS-D MODE
+
+def test_classd_run_switches_the_diagonals(sequenced):
+    _, time, columns = waveform(sequenced["adiabatic_channel_stress"], "stress_classd.raw")
+
+    # The record starts just before the first NH rise and holds four edges of
+    # the H-bridge, two of each diagonal.
+    # The raw file keeps ten digits of time.
+    record = TIMING["period"] / 2 - 10e-9
+    assert record - 1e-12 <= time[0] < record + 2e-9
+    for phase in ("ph", "nh"):
+        rises = np.flatnonzero(np.diff((columns[phase] > VDD / 2).astype(int)) == 1)
+        assert len(rises) == 2
+
+    # PH goes with NL and NH with PL, the two pairs never overlap, no flip
+    # phase rises and VDD stays up.
+    assert np.array_equal(columns["ph"] > VDD / 2, columns["nl"] > VDD / 2)
+    assert np.array_equal(columns["nh"] > VDD / 2, columns["pl"] > VDD / 2)
+    assert not ((columns["ph"] > LOW) & (columns["pl"] > LOW)).any()
+    flips = tuple(phase for phase in DRIVE_PHASES if phase.startswith("s"))
+    assert not any_above_low(columns, flips).any()
+    assert columns["vdd"].min() == pytest.approx(VDD, abs=1e-6)
+
+
 # STOP INTO IDLE
 
 def test_stop_into_idle_skips_the_short_state(sequenced):
@@ -172,7 +196,7 @@ def test_stop_into_idle_overstresses_the_channel(tmp_path):
 
     # The configuration's stress measurement, on this deck's file
     command = post_command("stress", "adiabatic_channel")
-    files = "$SIGNOFF_DIR/stress_start.raw $SIGNOFF_DIR/stress_stop.raw"
+    files = "$SIGNOFF_DIR/stress_start.raw $SIGNOFF_DIR/stress_stop.raw $SIGNOFF_DIR/stress_classd.raw"
     assert files in command
     result = run_command(command.replace(files, "$SIGNOFF_DIR/stress_stop_into_idle.raw"), tmp_path)
     assert result.returncode == 0, result.stderr

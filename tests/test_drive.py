@@ -108,6 +108,13 @@ def test_ideal_channel_by_hand(drive):
     assert motional_pc == pytest.approx(73.36, abs=0.01)
     assert result.measured["classd_charge_2_pc"] == pytest.approx(4 * LOAD_CP_PF * VDD + motional_pc, rel=0.002)
 
+    # The stand-in has no capacitance to ground, so in each dead time the
+    # outputs jump to the common mode of the twelve open switches' 1 Gohm, two
+    # to VDD and ten to VSS or the empty capacitors, 1.8 V * 2 / 12 = 0.3 V.
+    # CP holds 1.8 V across them, which puts the lower output at -0.6 V.
+    assert figures["classd_excursion_v"] == pytest.approx(0.6, abs=0.002)
+    assert figures["classd_charge_pc"] == result.measured["classd_charge_2_pc"]
+
     # Recycling takes 2 * 40 pF * 1.8 V * (1 - 0.6667) = 48.0 pC for CP and
     # 0.9827^2 * 73.36 = 70.84 pC for R, the staircase having 0.9827 of the
     # square wave's fundamental. 118.84 / 361.36 is the 0.3289 that
@@ -257,10 +264,31 @@ def test_drift_takes_the_worse_output_and_mode(tmp_path, case, vflip_drift, char
     assert figures["charge_drift_pct"] == pytest.approx(charge_drift, rel=1e-5)
 
 
+# Each case passes one rail by just over 0.3 V and the other by just under it.
+@pytest.mark.parametrize(
+    "case, excursion",
+    [
+        # OUTP 2.101 V is 0.301 V above 1.8 V, OUTN -0.298 V below VSS
+        ("classd_outp_above", 0.301),
+        # OUTP 2.098 V is 0.298 V above 1.8 V, OUTN -0.302 V below VSS
+        ("classd_outn_below", 0.302),
+    ],
+)
+def test_classd_excursion_takes_the_worse_rail(tmp_path, case, excursion):
+    result = post_case(case, tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = read_figures(result.stdout)
+
+    assert figures["classd_excursion_v"] == pytest.approx(excursion, abs=1e-6)
+    assert figures["classd_charge_pc"] == 360
+
+
 @pytest.mark.parametrize(
     "case, message",
     [
         ("missing_figure", "classd_load_energy_pj missing"),
+        ("classd_missing", "classd_outp_max_v missing"),
+        ("classd_garbled", "drive.txt:15: cannot read 'classd_outn_min_v ='"),
         # what ngspice echoes after a failed measure
         ("garbled_line", "drive.txt:8: cannot read 'vflip_outn_2_v ='"),
         ("duplicated_line", "drive.txt:4: recycling_charge_2_pc is given twice"),
