@@ -459,8 +459,12 @@ if {[catch {
             continue
         }
         set x [expr {$band_x + [llength $pfets] * $pitch}]
+        set pfet_length $length
+        if {$pfet_name in {XCOPY_P XSLOW_P XHOLD_PB}} {
+            set pfet_length $flip_switch(off_pfet_length_um)
+        }
         lappend pfets [devices::pfet $pfet_name $x $pfet_bottom \
-            -w $flip_switch(${pfet_key}_width_um) -l $length -topc 0]
+            -w $flip_switch(${pfet_key}_width_um) -l $pfet_length -topc 0]
     }
     set supply_ring [devices::ntap_ring "" \
         [expand [union_box $pfets] 0.35 0.35 0.75 0.35] 0.0]
@@ -599,7 +603,8 @@ if {[catch {
     set charge [devices::pfet XCHARGE $well_x $nfet_bottom \
         -w $flip_switch(top_charge_width_um) -l $length -nf $flip_switch(top_charge_fingers)]
     set pass [devices::pfet XPASS [+ [lindex [dict get $charge bbox] 2] 1.0] $nfet_bottom \
-        -w $flip_switch(top_pass_width_um) -l $length -nf $flip_switch(top_pass_fingers)]
+        -w $flip_switch(top_pass_width_um) -l $flip_switch(off_pfet_length_um) \
+        -nf $flip_switch(top_pass_fingers)]
     set top_ring [devices::ntap_ring BOOST_TOP \
         [expand [union_box [list $charge $pass]] 0.7 0.35 0.7 0.35] 0.0]
 
@@ -740,11 +745,14 @@ if {[catch {
 
     # COUPLING CAPACITOR
     # It sits above the island, its capm clear of the boost capacitor's bottom
-    # plate by the library's plate_clearance (capm.11).
+    # plate and of the upper track by the library's plate_clearance (capm.11).
+    # A narrow XHOLD leaves the island lower than the track.
 
     set couple_x [- [+ [dict get $boost_shape width] $devices::plate_clearance] \
         [lindex [dict get $couple_shape capacitor] 0]]
-    set couple_y [+ [lindex [dict get $island_ring outer] 3] 0.45]
+    set couple_y [max [+ [lindex [dict get $island_ring outer] 3] 0.45] \
+        [- [+ $upper_track_y [/ $track_width 2.0] $devices::plate_clearance] \
+            [lindex [dict get $couple_shape capacitor] 1]]]
     set couple [devices::mimcap XCOUPLE $couple_x $couple_y {*}$couple_options]
 
     # MAIN SWITCH
