@@ -241,13 +241,13 @@ The drive bench found the first four cases below on the schematic, and the chann
    * - C2
      - A pfet_01v8 of 0.15 µm leaks 0.18 µA per µm at ff, 125 C, 1.98 V. The off high-side pfet and the non-overlap cells' output pfets took charge_ratio to 0.573 at ff_low, 125 C, 1.98 V.
      - fixed
-     - The channel's pfets and the output pfet of nonoverlap_cell are 0.18 µm long, and charge_ratio there read 0.430, and 0.436 since the slower low-side turn-on of C8. The flip switch's own pfets still draw about 3.5 µA each at that point, and its cell is left to its own issue.
-     - The charge_ratio row at its hot points.
+     - The channel's pfets and the output pfet of nonoverlap_cell are 0.18 µm long, and charge_ratio there read 0.430, and 0.436 since the slower low-side turn-on of C8. The flip switch's own long-off pfets followed in A1 below.
+     - The charge_ratio row at its hot points, and idle_leakage_hot since A1.
    * - C3
      - In class-D mode the two sides of a pair do not turn on together at every corner, so the floating load drags an output up to 0.67 V below VSS or 0.46 V above VDD.
-     - open, worse since C8
-     - The high side is sized against the low side at tt. No row covers the excursion. The slower low-side turn-on of C8 took it to 1.05 V above VDD at fs_low, 125 C, 1.98 V in a probe outside signoff.
-     - planned:bench:classd_excursion on the pending list. The channel stress bench runs the recycling mode only.
+     - open, out of reach
+     - The high side is sized against the low side at tt. The slower low-side turn-on of C8 took it to 1.05 V above VDD at fs_low, 125 C, 1.98 V in a probe outside signoff. A3 below matched the drivers.
+     - classd_excursion, a project row, and the class-D run of the channel stress bench, as A3 says.
    * - C4
      - The extracted cells take Vflip/VDD under 0.60 and its drift over 0.5% at ss_low, −40 C, 1.62 V, and make the deck 3.5 to 13 times slower.
      - open
@@ -273,3 +273,38 @@ The drive bench found the first four cases below on the schematic, and the chann
      - fixed
      - The low-side driver's pull-up is 8 µm instead of 20 µm, so the low side turns on more slowly. The dip is 0.198 V at worst, and charge_ratio rose to 0.436 at that point, because class-D mode draws less charge with the slower low side. The class-D excursion of C3 grew with it.
      - output_dip at all 12 points and charge_ratio at all 24.
+
+Found after the cells and the channel schematic were built
+----------------------------------------------------------
+
+The plan's review, in its section "Found after the cells and the channel schematic were built", names four more findings besides the flip switch's turn-off, which the flip switch's handover row covers. Issue 21 took the first three. The design notes "Flip switch" and "Channel" give the runs, in the sections "Hot leakage and charge per use" and "Margins before layout".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 32 23
+
+   * - No.
+     - Failing case
+     - Outcome
+     - What we did
+     - Covered by
+   * - A1
+     - Hot leakage. The channel drew 20.60 µA in idle at ff_low, 125 C, 1.98 V, mostly through the 0.15 µm pfets of the flip switches that are off while the switch is, and paid it in both modes.
+     - fixed
+     - XPASS, XCOPY_P, XHOLD_PB and XSLOW_P are 0.18 µm long, with XPASS and XSLOW_P widened and XDELAY enlarged to keep the turn-on and the hold. Idle reads 3.01 µA there, and charge_ratio at that point fell from 0.434 to 0.398 with A3.
+     - The project row idle_leakage_hot, at most 5 µA at ff_low, 125 C, 1.98 V. The specification's idle row stays at tt, 27 C.
+   * - A2
+     - Charge per use. Each flip switch took 0.59 pC from its capacitor per use on the schematic and 0.83 pC extracted at ss_low, −40 C, 1.62 V, which with the extracted cells left vflip_ratio 0.602 there.
+     - improved, aim missed
+     - XHOLD 30 µm, XTRACK 2.5 µm, XCLEAR 1.2 µm and XSHORT_N 3 µm make the boost domain lighter and the crowbars weaker. The charge per use is 0.49 pC on the schematic and 0.69 pC extracted there. vflip_ratio reads 0.6171 at worst on the schematic, against the aim of 0.625, and 0.6106 with the extracted cells. Three attempts at more are recorded, and the extracted turn_on row binds.
+     - The vflip_ratio row at the 24 points, the flip switch's resistance bench (use_charge_pc), its turn_on row and its two stress goals, which pass.
+   * - A3
+     - The class-D race. The high side turned on well before the slow low side, the floating output went 0.79 to 1.18 V past a rail, and the class-D charge ranged from 386.0 to 413.6 pC over 20 mismatch samples at fs_low, 125 C, 1.98 V.
+     - open, out of reach
+     - The high side's driver nfet is 7 µm and the low side's pull-up 7 µm, which matches their turn-on. The excursion reads 0.163 to 0.587 V over the 24 points, and the class-D charge 395.0 to 408.9 pC over the same samples. No width brings it under 0.3 V, because the two sides' saturation currents part between the cold and the hot points, and mismatch still takes it to 1.24 V in one of those samples. Three attempts are recorded.
+     - The project row classd_excursion at the 24 points, on the pending list as out of reach with a goal at 0.589 V, and the class-D run of the channel stress bench, which now sets the held stress figure at every point.
+   * - A4
+     - Idle leaves both outputs floating. A stop without the short state, a brown-out or a shock on the transducer puts voltage on the pins with no path to a rail.
+     - open
+     - None yet. The start and stop rules are stated for the sequencer. A short-state idle with an undervoltage lock is a candidate for a later change to the plan.
+     - The stop-into-idle test of the channel stress bench shows the first case. The other two have no bench.

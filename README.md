@@ -55,7 +55,7 @@ CI runs `.ci/run`. It installs any missing Debian package and the spud package w
 |---|---|---|
 | signoff/flip_switch.toml | the flip switch cell and its bare main switch, with the cell's own rows and its handover behind nonoverlap_cell | SIGNOFF OPEN, because its two stress rows are out of reach and stand on the pending list |
 | signoff/nonoverlap_cell.toml | the non-overlap cell, loaded by the flip switch, with the cell's own rows | SIGNOFF PASS |
-| signoff/adiabatic_channel.toml | the channel against the locked specification, on the schematic until the layout exists, with its idle and stress benches and the no_nonoverlap fault | SIGNOFF OPEN, because every row needs the layout, and the model check and three stress rows are unmet on the schematic |
+| signoff/adiabatic_channel.toml | the channel against the locked specification, on the schematic until the layout exists, with its idle and stress benches and the no_nonoverlap fault | SIGNOFF OPEN, because every row needs the layout, and the model check, three stress rows and the class-D excursion are unmet on the schematic |
 
 The channel's limits in signoff/adiabatic_channel.limits.toml and the load in spec/channel.toml are locked copies, and we never edit them. `signoff run` compares them with their originals in its lock check.
 

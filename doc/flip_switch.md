@@ -11,7 +11,7 @@ flip_switch connects a mid-rail flipping capacitor (CAP) to an output (OUT) thro
 | EN | input | phase input, active high |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-EN drives XHOLD's 40 µm gate through XHOLD_ENABLE at every turn-on, besides the logic, and the channel's driver of EN must be sized for that load.
+EN drives XHOLD's 30 µm gate through XHOLD_ENABLE at every turn-on, besides the logic, and the channel's driver of EN must be sized for that load.
 
 The cell has three voltage domains.
 
@@ -164,6 +164,78 @@ The figures of the 0.42 µm cell equal those of the channel's sign-off runs sinc
 - A stronger stack of 12 or 16 µm, beside the 1.0 µm nfet, gained 0.05 and 0.09 ns on the schematic with the bench before the twins. It pulls STACK_UPPER down harder under the same high GATE, and we did not run its stress figures.
 - A break-before-make interlock would make each phase's nonoverlap_cell wait for the previous switch's gate to fall. GATE swings to the boosted level, so the sense would need a level shifter of its own, and every cell would need a wire from its neighbour. It changes the architecture, and with the row met we did not build it or send it to review.
 
+### Hot leakage and charge per use
+
+The channel met its rows on the schematic by 0.012 on vflip_ratio and 0.016 on charge_ratio, and with the extracted cells put into it the margins were 0.002 at the weakest points. Two properties of this cell set much of both figures, and we changed its devices for each. The runs below are `signoff run signoff/flip_switch.toml` on the extracted cells, on a clean clone of commit ea2afa4 before the change and on the clean clone of commit f593751 that the section "Results" names after it. The schematic figures come from runs of the same configuration with every layout left out.
+
+#### Pfets that are off for long
+
+Four pfets of the cell are off whenever the switch is off, which is all of idle and all but two steps of each period. They are XPASS, XCOPY_P, XHOLD_PB and XSLOW_P. At 0.15 µm a pfet_01v8 leaks 0.18 µA per µm with VDD across it at ff, 125 C and 1.98 V, and with six flip switches the channel drew 20.60 µA in idle there. These four are now 0.18 µm long, which leaks about 150 times less, and off_pfet_length_um in the sizing file gives their length.
+
+| device | role | before | after |
+|---|---|---|---|
+| XPASS | boost top onto the gate | 12 µm, 0.15 µm | 14.4 µm, 0.18 µm |
+| XCOPY_P | EN_COPY inverter | 2.5 µm, 0.15 µm | 2.5 µm, 0.18 µm |
+| XHOLD_PB | series pfet of the hold NOR | 4 µm, 0.15 µm | 4 µm, 0.18 µm |
+| XSLOW_P | EN_SLOW rise, which times the hold | 0.84 µm, 0.15 µm | 1.1 µm, 0.18 µm |
+| XDELAY | load on EN_SLOW | 4 × 4 µm | 4.2 × 4.2 µm |
+
+- XPASS is wider to keep the gate's charging time.
+- XSLOW_P and XDELAY keep the hold's length. With XSLOW_P at 1.0 µm on the 4 µm capacitor, EN_BAR's fall kicked EN_SLOW 57 mV below VSS through XSLOW_P, which then held 2.037 V at ss_low, −40 C, 1.98 V, over the goal of 2.034 V. The larger capacitor takes a smaller share of that kick.
+
+#### Charge per use
+
+A switch bootstrapped from its input takes charge from CAP at each use. Ammeters in series with XTRACK, XCLEAR and XHOLD of the schematic, at ss_low, −40 C, 1.62 V with CAP at two thirds of VDD, showed where the 0.598 pC of one use goes.
+
+| path | charge |
+|---|---|
+| through XTRACK while EN is high, the lift of the boost domain to CAP and the current into XHOLD while the hold lasts | 0.477 pC |
+| through XTRACK after EN falls, into XCLEAR until the stack engages | 0.121 pC |
+
+We made the boost domain lighter and the crowbar weaker.
+
+- XHOLD is 30 µm instead of 40 µm. Its drain junction is the largest capacitance on the boost bottom plate of the extracted cell, and the lighter domain lifts faster.
+- XTRACK is 2.5 µm instead of 3 µm, which draws less current into XHOLD and XCLEAR, and the faster lift pays for its slower pull.
+- XCLEAR is 1.2 µm instead of 1.5 µm, which shortens the crowbar at turn-off.
+- XSHORT_N is 3 µm instead of 4 µm. With the lighter domain, the kick of EN_BAR_SHORT's fall on STACK_UPPER gave XCASCODE 2.038 V at ss_high, −40 C, 1.98 V, and the slower edge takes it to 2.030 V.
+
+The resistance bench's use_charge_pc, before and after.
+
+| cell | ss_low, −40 C, 1.62 V | ff_low, 125 C, 1.98 V | over the 24 points |
+|---|---|---|---|
+| schematic, before | 0.592 pC | 0.647 pC | 0.442 to 0.891 pC |
+| schematic, after | 0.491 pC | 0.507 pC | 0.358 to 0.693 pC |
+| extracted, before | 0.826 pC | 0.905 pC | 0.636 to 1.171 pC |
+| extracted, after | 0.686 pC | 0.720 pC | 0.514 to 0.943 pC |
+
+Going further costs a row. A narrower XTRACK fails turn_on, a shorter hold raises the instantaneous stress, and XHOLD under 30 µm does not fit the layout's plan. The notes "Vflip margin, first attempt" to "Vflip margin, third attempt" record three attempts.
+
+#### The stress it moves
+
+The held figure stays 1.982 V at every 1.98 V point. The instantaneous figure moved by −12 to +5 mV over the 24 points, and at the 1.98 V points as below.
+
+| point, 1.98 V | stress_peak before | after |
+|---|---|---|
+| ss_low, −40 C | 2.032 V | 2.033 V |
+| ss_low, 125 C | 2.018 V | 2.020 V |
+| ss_high, −40 C | 2.031 V | 2.030 V |
+| ss_high, 125 C | 2.018 V | 2.018 V |
+| sf_low, −40 C | 2.030 V | 2.034 V |
+| sf_low, 125 C | 2.020 V | 2.017 V |
+| fs_low, −40 C | 2.024 V | 2.028 V |
+| fs_low, 125 C | 2.019 V | 2.014 V |
+| ff_low, −40 C | 2.030 V | 2.018 V |
+| ff_low, 125 C | 2.021 V | 2.012 V |
+| tt, −40 C | 2.025 V | 2.024 V |
+| tt, 125 C | 2.020 V | 2.015 V |
+
+- The worst is now 2.034 V at sf_low, −40 C, 1.98 V, XSLOW_P, equal to its goal, which passes.
+- The channel's own stress rows see the cell too, and the design notes "Channel" give them.
+
+#### Layout
+
+XCOUPLE sits above the island. With XHOLD at 30 µm the island is lower than the upper metal3 track, and the capacitor came 1.13 µm from that track, under the 1.34 µm of capm.11. The generator now places it clear of the track as well as of the island. The cell is 43.0 × 34.0 µm, 1,464.6 µm², against 1,429 µm² before.
+
 ### Solver settings and cost
 
 Both transient benches use ngspice's KLU solver and a truncation tolerance of 1 in place of the default 7. The step ceiling is 100 ps in the resistance bench and 50 ps in the stress bench, where it was 20 ps in both. The tight tolerance makes the solver take short steps on the edges and long ones on the plateaus. The stress bench also stops each case at 15 ns instead of 18 ns, 4.4 ns after EN has fallen. In the run with the old benches, no worst figure at any point came later than 2.6 ns after EN started to fall.
@@ -236,24 +308,24 @@ We compared each row at every point from the spec/values.csv files of the sign-o
 
 ## Results
 
-The table gives the worst figure of each row over its points, from `signoff run signoff/flip_switch.toml` on the extracted cells (parasitics "rc") on the tree of commit 2aa6df0.
+The table gives the worst figure of each row over its points, from `signoff run signoff/flip_switch.toml` on the extracted cells (parasitics "rc") on a clean clone of commit f593751. The column before is the run of a clean clone of commit ea2afa4, whose cell equals that of commit 2aa6df0.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| on_resistance | at most 30 Ω | 23.08 Ω | ss_low, 125 C, 1.62 V |
-| stress (held 0.5 ns) | at most 1.98 V | 1.982 V, missed | every 1.98 V point |
-| turn_on | at most 3 ns | 2.939 ns | ss_low, −40 C, 1.62 V |
-| off_leakage | at most 1 nA | 0.054 nA | tt, 27 C |
-| area | at most 1,500 µm² | 1,429 µm² | layout |
-| resistance_check | at most 10% | 0.0012% | ss_low, −40 C, 1.62 V |
-| stress_peak | at most 1.98 V | 2.032 V, missed | ss_low, −40 C, 1.98 V |
-| handover | at least 0 ns | 0.237 ns | sf_low, 125 C, 1.98 V |
+| row | limit | before | after | where, after |
+|---|---|---|---|---|
+| on_resistance | at most 30 Ω | 23.08 Ω | 23.06 Ω | ss_low, 125 C, 1.62 V |
+| stress (held 0.5 ns) | at most 1.98 V | 1.982 V, missed | 1.982 V, missed | every 1.98 V point |
+| turn_on | at most 3 ns | 2.939 ns | 2.942 ns | ss_low, −40 C, 1.62 V |
+| off_leakage | at most 1 nA | 0.054 nA | 0.054 nA | tt, 27 C |
+| area | at most 1,500 µm² | 1,429 µm² | 1,464.6 µm² | layout |
+| resistance_check | at most 10% | 0.0012% | 0.0025% | ss_low, −40 C, 1.62 V |
+| stress_peak | at most 1.98 V | 2.032 V, missed | 2.034 V, missed | sf_low, −40 C, 1.98 V |
+| handover | at least 0 ns | 0.237 ns | 0.259 ns | sf_low, 125 C, 1.98 V |
 
-- Both stress rows are out of reach, as the section on stress explains, and stand on the pending list with their attempts. Their goals passed.
+- Both stress rows are out of reach, as the section on stress explains, and stand on the pending list with their attempts. Their goals passed, the instantaneous one with no room left.
 - The handover row is met at all 24 points, at the levels of the two handovers between capacitors 3 and 2, as the section on the handover explains. Handovers to and from capacitor 4's plain nfet and the H-bridge have no bench, and the pending list holds them.
 - The bench holds each switch with 10 mV across at its own level. In the channel the next switch sees the whole step, with its OUT still at the level of the switch before. We biased B that way in the run files of 2aa6df0 outside signoff, and the charge pair read 0.232 ns at sf_low, 125 C, 1.98 V, against 0.237 ns for the bench's worst pair there. The levels of a cold start, 0.10 and 0.15 VDD, read 0.096 and 0.098 ns there with 10 mV across. Both stand on the pending list.
-- turn_on has 0.061 ns left. The hold through XHOLD_ENABLE lets BOOST_BOTTOM go later, which cost 0.37 ns against the drawing before it. The twin of the resistance bench added 0.06 ns at this point that the coupling had hidden, and the 1.0 µm nfet 0.02 ns.
-- The cell is 43.0 × 33.2 µm. The drawn main switch alone, flip_switch_bare, is 126 µm².
+- turn_on has 0.058 ns left. The hold through XHOLD_ENABLE lets BOOST_BOTTOM go later, which cost 0.37 ns against the drawing before it. The twin of the resistance bench added 0.06 ns at this point that the coupling had hidden, and the 1.0 µm nfet 0.02 ns.
+- The cell is 43.0 × 34.0 µm. The drawn main switch alone, flip_switch_bare, is 126 µm².
 
 ## Changes to the plan
 
