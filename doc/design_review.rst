@@ -292,7 +292,7 @@ The plan's review, in its section "Found after the cells and the channel schemat
      - Hot leakage. The channel drew 20.60 µA in idle at ff_low, 125 C, 1.98 V, mostly through the 0.15 µm pfets of the flip switches that are off while the switch is, and paid it in both modes.
      - fixed
      - XPASS, XCOPY_P, XHOLD_PB and XSLOW_P are 0.18 µm long, with XPASS and XSLOW_P widened and XDELAY enlarged to keep the turn-on and the hold. Idle reads 3.01 µA there, and charge_ratio at that point fell from 0.434 to 0.398 with A3.
-     - The project row idle_leakage_hot, at most 5 µA at ff_low, 125 C, 1.98 V. The specification's idle row stays at tt, 27 C.
+     - The project row idle_leakage_hot, at most 5 µA at ff_low, 125 C, 1.98 V, and the long_off_pfets fault, which puts the four pfets back at 0.15 µm and fails that row with 21.98 µA. The specification's idle row stays at tt, 27 C.
    * - A2
      - Charge per use. Each flip switch took 0.59 pC from its capacitor per use on the schematic and 0.83 pC extracted at ss_low, −40 C, 1.62 V, which with the extracted cells left vflip_ratio 0.602 there.
      - improved, aim missed

@@ -46,3 +46,17 @@ def test_no_nonoverlap_leaves_the_bridge_delays(tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(ROOT / fault["patch"])], cwd=tmp_path, check=True, capture_output=True)
     cells = [line.split()[0] for line in template.read_text().splitlines() if line.endswith(" nonoverlap_cell")]
     assert cells == ["XLATE_PH", "XLATE_PL", "XLATE_NH", "XLATE_NL"]
+
+
+def test_long_off_pfets_shortens_only_the_four_pfets(tmp_path):
+    config, fault = next(item for item in FAULTS if item[1].get("name") == "long_off_pfets")
+    assert config == "adiabatic_channel"
+    template = tmp_path / "netlist/flip_switch.spice"
+    template.parent.mkdir()
+    shutil.copy(ROOT / "netlist/flip_switch.spice", template)
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / fault["patch"])], cwd=tmp_path, check=True, capture_output=True)
+    before = (ROOT / "netlist/flip_switch.spice").read_text().splitlines()
+    after = template.read_text().splitlines()
+    changed = sorted(old.split()[0] for old, new in zip(before, after, strict=True) if old != new)
+    assert changed == ["XCOPY_P", "XHOLD_PB", "XPASS", "XSLOW_P"]
+    assert "off_pfet_length_um" not in template.read_text()

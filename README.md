@@ -55,7 +55,7 @@ CI runs `.ci/run`. It installs any missing Debian package and the spud package w
 |---|---|---|
 | signoff/flip_switch.toml | the flip switch cell and its bare main switch, with the cell's own rows and its handover behind nonoverlap_cell | SIGNOFF OPEN, because its two stress rows are out of reach and stand on the pending list |
 | signoff/nonoverlap_cell.toml | the non-overlap cell, loaded by the flip switch, with the cell's own rows | SIGNOFF PASS |
-| signoff/adiabatic_channel.toml | the channel against the locked specification, on the schematic until the layout exists, with its idle and stress benches and the no_nonoverlap fault | SIGNOFF OPEN, because every row needs the layout, and the model check, three stress rows and the class-D excursion are unmet on the schematic |
+| signoff/adiabatic_channel.toml | the channel against the locked specification, on the schematic until the layout exists, with its idle and stress benches and the no_nonoverlap and long_off_pfets faults | SIGNOFF OPEN, because every row needs the layout, and the model check, three stress rows and the class-D excursion are unmet on the schematic |
 
 The channel's limits in signoff/adiabatic_channel.limits.toml and the load in spec/channel.toml are locked copies, and we never edit them. `signoff run` compares them with their originals in its lock check.
 
@@ -95,15 +95,15 @@ The folders of parts that are not built yet, such as rules/, xschem/ and verilog
 
 ## CI time
 
-We ran `.ci/run` on a clean clone at commit 6ff03b5, with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, with no other simulation on the machine. It passed, with the channel and the flip switch at SIGNOFF OPEN and the non-overlap cell at SIGNOFF PASS. Processor time is user plus system time. The wall times of the three spec checks are the ones that signoff prints. The deck times come from rerunning run folders of the sign-offs on one core.
+We ran `.ci/run` on a clean clone at commit d92eb26, with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, with no other simulation on the machine. It passed, with the channel and the flip switch at SIGNOFF OPEN and the non-overlap cell at SIGNOFF PASS. Processor time is user plus system time. The wall times of the three spec checks are the ones that signoff prints. The deck times come from rerunning run folders of the sign-offs on one core.
 
 | run | wall time on 2 cores | processor time |
 |---|---|---|
-| `.ci/run`, all of it | 27 min 25 s | 54.0 min |
-| unit tests within it, 329 in two halves side by side | 2 min 22 s | |
-| spec check of `signoff run signoff/flip_switch.toml` | 261 s | |
-| spec check of `signoff run signoff/nonoverlap_cell.toml` | 38 s | |
-| spec check of `signoff run signoff/adiabatic_channel.toml`, on the schematic | 1,173 s | |
+| `.ci/run`, all of it | 33 min 2 s | 64.9 min |
+| unit tests within it, 337 in two halves side by side | 2 min 58 s | |
+| spec check of `signoff run signoff/flip_switch.toml` | 304 s | |
+| spec check of `signoff run signoff/nonoverlap_cell.toml` | 47 s | |
+| spec check of `signoff run signoff/adiabatic_channel.toml`, on the schematic | 1,418 s | |
 | one extracted flip_switch resistance deck with its twin, ss_low, −40 C, 1.62 V, one thread, at commit 2aa6df0 | | 11 s |
 | one extracted flip_switch stress deck, ss_low, −40 C, 1.98 V, nine turn-ons, one thread, at commit 67e835e | | 23 s |
 | one extracted flip_switch handover deck, two level pairs with twins, ss_low, 125 C, 1.62 V, one thread, at commit 2aa6df0 | | 14 s |
@@ -113,7 +113,7 @@ The flip switch runs 73 extracted decks in all (24 resistance, 24 stress, 24 han
 
 ### The channel's share
 
-The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mismatch samples at ss_low, one at tt and 27 C for the model rows, and one for the no_nonoverlap fault, and 12 stress decks and 2 idle decks. Until the layout exists they run on the schematic. The design notes "Channel", section "Deck time", give the runs behind the deck times below. Each deck ran on one core beside one other run, with the rest of the machine idle.
+The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mismatch samples at ss_low, one at tt and 27 C for the model rows, and one for the no_nonoverlap fault, 12 stress decks, and 4 idle decks, three for the idle rows and one for the long_off_pfets fault. Until the layout exists they run on the schematic. The design notes "Channel", section "Deck time", give the runs behind the deck times below. Each deck ran on one core beside one other run, with the rest of the machine idle.
 
 | channel netlist | drive deck | stress deck, 1.98 V | channel's decks | on 2 cores | on 8 cores |
 |---|---|---|---|---|---|
@@ -122,7 +122,8 @@ The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mis
 | extracted cells, flip switch with resistance | 265 s | 272 s at 1.62 V | 346 processor minutes | 173 min | 43 min |
 | schematic, decks of commit 61b355c | 33.4 to 34.7 s | 54.2 to 57.5 s | 50 processor minutes | 25 min | 6 min |
 
-- The channel's decks take 66 drive decks, 12 stress decks and 2 idle decks of about 2 s at the slowest time of each row, and the projection assumes that the two workers never wait. The CI run above took 19 min 33 s for the channel's spec check, as projected.
+- The projection takes 66 drive decks and 12 stress decks at the slowest time of each row, the idle decks at about 2 s each, and two workers that never wait. The run of the table at commit 6ff03b5 took 1,173 s for the channel's spec check, close to it.
+- Since then the stress deck runs class-D mode as well, which adds 12 to 13% to it in pairs on this machine, and in those pairs this machine ran the same drive deck about 40% slower than in the pairs of the table, as the design notes "Channel" give in the section "The class-D stress run". The CI run at commit d92eb26 above took 1,418 s for the channel's spec check and 33 min 2 s in all.
 - Earlier CI runs took 46 to 59 minutes, of which 35 to 42 went to the channel's spec check, at commits 61b355c, e6267a0 and 9baaa71 with the decks of the last row. Other simulations shared the machine during those runs, and the same decks took about 30% longer in our runs beside six others than in pairs on an otherwise idle machine.
 - The extracted cells come from `signoff extract` with capacitance only, and `python3 -m spud.extraction` merges the fingers that Magic extracts one by one into instances with `m`. Without the merge the extracted drive deck took 53.7 to 67.0 s on the old decks.
 - The drive deck keeps within the plan's 45 processor seconds with the extracted cells, and the stress deck within its 100 s. The extracted channel will also hold the H-bridge, capacitor 4's switches, the MiM units and its wiring, and stands on the pending list as planned:run:channel_extracted_deck_time until its decks are measured.

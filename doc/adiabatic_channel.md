@@ -256,6 +256,10 @@ charge_model_check compares charge_ratio at tt with SPUD's supply-charge model f
 
 tests/faults/no_nonoverlap.patch takes the eight flip-phase non-overlap cells out of the template and connects each flip phase straight to its switch. The H-bridge phases keep their cells. Its row, no_nonoverlap_charge_ratio, is the locked charge_ratio limit at ff_low, −40 C, 1.98 V only. The clean channel reads 0.381 there and the patched one 0.536 in the run named above, and signoff's fault check passed. tests/test_faults.py checks that the patch still applies to the template and leaves only the four bridge cells.
 
+### The long_off_pfets fault
+
+tests/faults/long_off_pfets.patch gives the flip switch's four long-off pfets the 0.15 µm of its other devices again. Its row is idle_leakage_hot, whose one point runs one idle deck. In a run of signoff's fault check on a clean clone of commit d92eb26 with the fault added, the patched channel read 21.98 µA at ff_low, 125 C, 1.98 V against the row's 5 µA, and the run after reads 3.01 µA. tests/test_faults.py checks that the patch changes those four devices and no other.
+
 ## Deck time
 
 Once the channel is drawn, every deck of its sign-off runs on the extraction: 66 drive decks (the 24 points, the 40 samples, tt for the model rows and the fault's point), 12 stress decks and 3 idle decks. The plan gives them 40 of CI's 60 minutes on 2 cores. That allows 45 processor seconds for a drive deck and 100 s for a stress deck, measured with the extracted flip_switch and nonoverlap_cell put into the channel with capacitance only, at ss_low, −40 C, 1.62 V on one thread.

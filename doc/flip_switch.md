@@ -181,16 +181,16 @@ Four pfets of the cell are off whenever the switch is off, which is all of idle 
 | XDELAY | load on EN_SLOW | 4 × 4 µm | 4.2 × 4.2 µm |
 
 - XPASS is wider to keep the gate's charging time.
-- XSLOW_P and XDELAY keep the hold's length. With XSLOW_P at 1.0 µm on the 4 µm capacitor, EN_BAR's fall kicked EN_SLOW 57 mV below VSS through XSLOW_P, which then held 2.037 V at ss_low, −40 C, 1.98 V, over the goal of 2.034 V. The larger capacitor takes a smaller share of that kick.
+- XSLOW_P and XDELAY keep the hold's length. With XSLOW_P at 1.0 µm on the 4 µm capacitor, EN_BAR's fall kicked EN_SLOW 57 mV below VSS, and XSLOW_P, with its source on VDD, held 2.037 V at ss_low, −40 C, 1.98 V, over the goal of 2.034 V. With 1.1 µm on the 4.2 µm capacitor, which keep the same hold, it held 2.034 V.
 
 #### Charge per use
 
-A switch bootstrapped from its input takes charge from CAP at each use. Ammeters in series with XTRACK, XCLEAR and XHOLD of the schematic, at ss_low, −40 C, 1.62 V with CAP at two thirds of VDD, showed where the 0.598 pC of one use goes.
+A switch bootstrapped from its input takes charge from CAP at each use. Ammeters in series with XTRACK, XCLEAR and XHOLD of the schematic, at ss_low, −40 C, 1.62 V with CAP at two thirds of VDD, showed where the 0.594 pC of one use goes, in a deck of our own with a 10 ps step ceiling.
 
 | path | charge |
 |---|---|
-| through XTRACK while EN is high, the lift of the boost domain to CAP and the current into XHOLD while the hold lasts | 0.477 pC |
-| through XTRACK after EN falls, into XCLEAR until the stack engages | 0.121 pC |
+| through XTRACK while EN is high, the lift of the boost domain to CAP and the current into XHOLD while the hold lasts | 0.471 pC |
+| through XTRACK after EN falls, into XCLEAR until the stack engages | 0.122 pC |
 
 We made the boost domain lighter and the crowbar weaker.
 

@@ -2,12 +2,12 @@
 
 ## What we tried
 
-The channel's worst vflip_ratio on the schematic is 0.6119 at sf_low, −40 C, 1.62 V, and we aim at 0.625. Vflip falls by about 0.055 of VDD for each picocoulomb that a flip switch takes from its capacitor per use, so the aim needs about 0.2 pC less per use. A probe of the flip switch's schematic with ammeters in series with XTRACK, XCLEAR and XHOLD, at ss_low, −40 C, 1.62 V with CAP at two thirds of VDD, split the 0.598 pC of one use as follows.
+The channel's worst vflip_ratio on the schematic is 0.6119 at sf_low, −40 C, 1.62 V, and we aim at 0.625. Vflip falls by about 0.055 of VDD for each picocoulomb that a flip switch takes from its capacitor per use, so the aim needs about 0.2 pC less per use. A probe of the flip switch's schematic with ammeters in series with XTRACK, XCLEAR and XHOLD, at ss_low, −40 C, 1.62 V with CAP at two thirds of VDD, split the 0.594 pC of one use as follows, in a deck of our own with a 10 ps step ceiling.
 
 | path | charge |
 |---|---|
-| through XTRACK while EN is high, the lift of the boost domain to CAP and the current into XHOLD while the hold lasts | 0.477 pC |
-| through XTRACK after EN falls, into XCLEAR until the stack engages | 0.121 pC |
+| through XTRACK while EN is high, the lift of the boost domain to CAP and the current into XHOLD while the hold lasts | 0.471 pC |
+| through XTRACK after EN falls, into XCLEAR until the stack engages | 0.122 pC |
 
 A shorter hold cuts the first share, so in this attempt we widened XSLOW_P, the weak pfet that times the hold, on a cell that already had its four long-off pfets at 0.18 µm (XPASS 14.4 µm, XCOPY_P 3 µm, XHOLD_PB 4.8 µm, XDELAY 4 µm) and XCLEAR at 1 µm.
 
