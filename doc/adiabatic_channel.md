@@ -258,7 +258,7 @@ tests/faults/no_nonoverlap.patch takes the eight flip-phase non-overlap cells ou
 
 ### The long_off_pfets fault
 
-tests/faults/long_off_pfets.patch gives the flip switch's four long-off pfets the 0.15 µm of its other devices again. Its row is idle_leakage_hot, whose one point runs one idle deck. In a run of signoff's fault check on a clean clone of commit d92eb26 with the fault added, the patched channel read 21.98 µA at ff_low, 125 C, 1.98 V against the row's 5 µA, and the run after reads 3.01 µA. tests/test_faults.py checks that the patch changes those four devices and no other.
+tests/faults/long_off_pfets.patch gives the flip switch's four long-off pfets the 0.15 µm of its other devices again. Its row is idle_leakage_hot, whose one point runs one idle deck. In a run of signoff's fault check on a clean clone of commit f593751 with the fault's entry and patch added, the patched channel read 21.98 µA at ff_low, 125 C, 1.98 V against the row's 5 µA, and the run after reads 3.01 µA. tests/test_faults.py checks that the patch changes those four devices and no other.
 
 ## Deck time
 
