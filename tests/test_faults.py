@@ -38,23 +38,25 @@ def test_fault_patch_applies_to_a_copy(tmp_path, config, fault):
         assert (tmp_path / name).read_text() != (ROOT / name).read_text()
 
 
-def test_no_nonoverlap_leaves_the_bridge_delays(tmp_path):
-    config, fault = next(item for item in FAULTS if item[1].get("name") == "no_nonoverlap")
-    template = tmp_path / "netlist/adiabatic_channel.spice"
-    template.parent.mkdir()
-    shutil.copy(ROOT / "netlist/adiabatic_channel.spice", template)
+# The template that a fault patches, patched in a copy
+def patched(tmp_path, name, template):
+    config, fault = next(item for item in FAULTS if item[1].get("name") == name)
+    assert config == "adiabatic_channel"
+    copy = tmp_path / template
+    copy.parent.mkdir(parents=True)
+    shutil.copy(ROOT / template, copy)
     subprocess.run(["patch", "-p1", "-i", str(ROOT / fault["patch"])], cwd=tmp_path, check=True, capture_output=True)
+    return copy
+
+
+def test_no_nonoverlap_leaves_the_bridge_delays(tmp_path):
+    template = patched(tmp_path, "no_nonoverlap", "netlist/adiabatic_channel.spice")
     cells = [line.split()[0] for line in template.read_text().splitlines() if line.endswith(" nonoverlap_cell")]
     assert cells == ["XLATE_PH", "XLATE_PL", "XLATE_NH", "XLATE_NL"]
 
 
 def test_long_off_pfets_shortens_only_the_four_pfets(tmp_path):
-    config, fault = next(item for item in FAULTS if item[1].get("name") == "long_off_pfets")
-    assert config == "adiabatic_channel"
-    template = tmp_path / "netlist/flip_switch.spice"
-    template.parent.mkdir()
-    shutil.copy(ROOT / "netlist/flip_switch.spice", template)
-    subprocess.run(["patch", "-p1", "-i", str(ROOT / fault["patch"])], cwd=tmp_path, check=True, capture_output=True)
+    template = patched(tmp_path, "long_off_pfets", "netlist/flip_switch.spice")
     before = (ROOT / "netlist/flip_switch.spice").read_text().splitlines()
     after = template.read_text().splitlines()
     changed = sorted(old.split()[0] for old, new in zip(before, after, strict=True) if old != new)
