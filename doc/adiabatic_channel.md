@@ -41,7 +41,7 @@ We chose the sizes below with short runs of the drive deck, outside signoff, at 
 - **Capacitor 4.** An nfet of 50 µm and one of 100 µm gave the same Vflip/VDD at ss_low, −40 C, 1.62 V, 0.6100 and 0.6100, so capacitor 4 takes 50 µm.
 - **High side width.** The bench's class-D mode turns PH and NL on together. When the pfet is much weaker than the nfet, the nfet pulls its output down first and drags the floating load's other end below VSS, where it can turn on the off nfet switches of the capacitors. With a 100 µm pfet that end reached −0.88 V at tt and class-D charge drifted 3.2% a period. A 500 µm pfet of 0.15 µm brought it to −0.08 V at tt. The final 600 µm pfet of 0.18 µm leaves −0.46 V at tt, and class-D charge drifts 0.1% at most over the 24 points, but the excursion remains an open point.
 - **Pfet length.** At ff, 125 C and 1.98 V a pfet_01v8 of 0.15 µm leaks 0.18 µA per µm with its gate off, against 1.2 nA at 0.18 µm, and the off high-side pfet alone took 91 µA. That charge costs both modes alike and took charge_ratio to 0.573 at ff_low, 125 C, 1.98 V. With 0.18 µm pfets in the channel, widened from 500 to 600 µm on the high side, it read 0.458.
-- **Low-side turn-on.** We took this one with runs of the stress and drive decks. When PL turns on at the end of the discharge staircase, it takes OUTP from the level of capacitor 4 to VSS, and the current of that last step flows through CP and NL, which holds OUTN. With equal low sides the held output then dips by about a third of that level, 0.232 V at ff_low, 125 C, 1.98 V with a 20 µm pull-up in the low-side driver. A weaker pull-up turns the low side on more slowly and spreads the step. In runs of the stress and drive decks at that point, composed as signoff composes them, a pull-up of 4, 8, 12 and 20 µm gave a dip of 0.193, 0.198, 0.215 and 0.232 V and a charge_ratio of 0.453, 0.436, 0.431 and 0.430. Class-D mode draws less charge with the slower low side, 411 pC a period at 4 µm against 433 pC at 20 µm, which raises the ratio. The driver then took an 8 µm pull-up, and 7 µm since the section "Margins before layout". The slower low side also lets class-D mode take an output much further past VDD, which we take to be PH lifting its output, and through CP the other output that sat at VDD, before NL pulls that one down. We did not look at the waveforms. Probes of the drive deck with the extreme values of each output over the last class-D period, composed like the runs above, gave 1.04 V above VDD at sf_low, −40 C, 1.62 V and 1.05 V above VDD at fs_low, 125 C, 1.98 V with the 8 µm pull-up, against 0.09 V and 0.46 V with 20 µm. The section "Margins before layout" gives the row that now covers it.
+- **Low-side turn-on.** We took this one with runs of the stress and drive decks. When PL turns on at the end of the discharge staircase, it takes OUTP from the level of capacitor 4 to VSS, and the current of that last step flows through CP and NL, which holds OUTN. With equal low sides the held output then dips by about a third of that level, 0.232 V at ff_low, 125 C, 1.98 V with a 20 µm pull-up in the low-side driver. A weaker pull-up turns the low side on more slowly and spreads the step. In runs of the stress and drive decks at that point, composed as signoff composes them, a pull-up of 4, 8, 12 and 20 µm gave a dip of 0.193, 0.198, 0.215 and 0.232 V and a charge_ratio of 0.453, 0.436, 0.431 and 0.430. Class-D mode draws less charge with the slower low side, 411 pC a period at 4 µm against 433 pC at 20 µm, which raises the ratio. The driver then took an 8 µm pull-up, and 7 µm since the section "Margins before layout". The slower low side also let class-D mode take an output much further past VDD, PH lifting its output, and through CP the other output that sat at VDD, before NL pulled that one down, as the waveforms of the section "Margins before layout" show. Probes of the drive deck with the extreme values of each output over the last class-D period, composed like the runs above, gave 1.04 V above VDD at sf_low, −40 C, 1.62 V and 1.05 V above VDD at fs_low, 125 C, 1.98 V with the 8 µm pull-up, against 0.09 V and 0.46 V with 20 µm. The section "Margins before layout" gives the row that now covers it and the matched drivers.
 - **Non-overlap cell output.** The drive pfet of each nonoverlap_cell holds OUT low while its phase is low, and at 0.15 µm it leaked 1.5 µA per cell at the same point. It is now 0.18 µm long, and charge_ratio there reads 0.430. nonoverlap_cell still ends SIGNOFF PASS (its rising delay now spans 1.692 to 3.337 ns, its hot derated delay is 1.380 ns at least, and its area is 210.9 µm²).
 
 ## Margins before layout
@@ -228,7 +228,7 @@ benches/adiabatic_channel_stress.sp runs the channel through the cases below and
 The worst figure at every point comes from one of five places.
 
 - **Class-D mode.** In the dead time after each diagonal lets go, the gate edges of the devices turning off lift both floating outputs by about 0.2 V, and capacitor 4's nfet switch or an off low side holds the higher output above VDD for the 2 ns. That gives the held figure of 2.162 to 2.200 V at every point. When the next diagonal turns on, the output of the weaker side is pushed past its rail, as the section "Margins before layout" explains, which sets the instantaneous figure at eight points, up to 2.522 V at ss_high, 125 C, and the junction figure at ff_low, fs_low, ss_high and tt at 125 C.
-- **Held outputs below VSS.** An output that its low side holds dips below VSS at each sharing step, most at the cold start's first discharge step and at the end of the discharge staircase, when the other low side turns on. The high-side pfet of that output has its gate at VDD, so it sees VDD plus the dip. When the stop sequence ends, the turn-off of both low sides takes the floating outputs about 0.17 V below VSS, where they stay for microseconds. In the recycling runs alone that gives a held figure of 2.134 to 2.159 V. As long as the plan allows a dip of up to 0.2 V, the held row at a 1.98 V supply cannot be met.
+- **Held outputs below VSS.** An output that its low side holds dips below VSS at each sharing step, most at the cold start's first discharge step and at the end of the discharge staircase, when the other low side turns on. The high-side pfet of that output has its gate at VDD, so it sees VDD plus the dip. When the stop sequence ends, the turn-off of both low sides takes the floating outputs about 0.17 V below VSS, where they stay for microseconds. In the recycling runs alone that gives a held figure of 2.134 to 2.159 V. With the row's limit equal to the 1.98 V supply, any dip puts that pfet over it, and the plan allows a dip of up to 0.2 V.
 - **DELAYED inside the non-overlap cells of PH and NH.** When a phase input falls in 0.1 ns, OUT_BAR and GATE_MID rise within about 50 ps and pull DELAYED, which is high and held only by a 1 µm inverter, up through the channel of XGATE_NB. It reaches about 2.2 V for some 40 ps, across XRESTORE_P, which sets the instantaneous figure at sf_low, −40 C. nonoverlap_cell has no stress row of its own.
 - **XCASCODE of the flip switches of capacitor 1.** They turn off with CAP near 0.80 VDD and GATE near 3.24 V, and the stack pulls STACK_UPPER down before GATE has come down. In the recycling runs XCASCODE holds up to 2.298 V for a moment, at ss_high, −40 C, which sets the instantaneous figure at ss_low, ss_high and tt at −40 C. It read 2.263 V before the flip switch's lighter boost domain, and 2.286 V before the decks took device bypass.
 - **XCHARGE of the flip switches.** Its source is on VDD and its well on BOOST_TOP. In the 1 µs power-up BOOST_TOP lags VDD by up to 0.58 V at −40 C until the pfet conducts, and at 125 C it falls up to 0.40 V below VDD when a switch turns off in the cold start's first charge staircase. That sets the junction figure at the other eight points.
@@ -382,7 +382,7 @@ The README's section "CI time" projects these deck times onto CI. The extracted 
 ## Open points
 
 - classd_excursion is out of reach with a pfet high side and an nfet low side whose outputs both float through the dead time. Over 20 mismatch samples at fs_low, 125 C, 1.98 V it read 0.51 to 1.24 V, so the goal on the nominal figure does not bound what mismatch does. A resistance in series with each side, which would make the loop current resistive, is the way in that we see. It would also enter the recycling mode's output dip, and it changes the H-bridge, so it needs a review of its own before it is built.
-- channel_stress, channel_stress_peak and junction_forward_bias are unmet on the schematic at all 12 points, for the five causes under Results. We made no attempt at them in this issue. A dummy switch against the low sides' turn-off charge, a stronger restore inverter in nonoverlap_cell and a well for XCHARGE that follows the higher of VDD and BOOST_TOP are the ways in that we see for the recycling runs, and the held row cannot be met while a held output may dip at all or class-D mode floats both outputs.
+- channel_stress, channel_stress_peak and junction_forward_bias are unmet on the schematic at all 12 points, for the five causes under Results. We have made no attempt at them yet. A dummy switch against the low sides' turn-off charge, a stronger restore inverter in nonoverlap_cell and a well for XCHARGE that follows the higher of VDD and BOOST_TOP are the ways in that we see for the recycling runs, and the held row cannot be met while a held output may dip at all or class-D mode floats both outputs.
 - output_dip reads 0.198 V at ff_low, 125 C, 1.98 V, 2 mV under its limit, which is the solver's resolution.
 - vflip_ratio reads 0.6171 at worst against our aim of 0.625. The extracted turn_on row of the flip switch binds its XTRACK, the goal of its instantaneous stress binds the hold, and its layout binds XHOLD.
 - The stress decks save the nets that `spud bench` lists from the schematic netlists. An extracted channel with other inner nets will fail its stress measurement until the list comes from the netlist that the run simulates.
