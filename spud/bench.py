@@ -2,7 +2,8 @@ from pathlib import Path
 
 from spud.models import bvd_state, channel_model
 from spud.spec import drawn_flip_capacitances, load_channel_spec, step_time
-from spud.stress import StressError, probe_nets, read_netlists
+from spud.netlist import read_netlists
+from spud.stress import StressError, probe_nets
 from spud.views import load_sizing
 
 # The recycling run starts in the short state this long before the first

@@ -4,6 +4,7 @@ import sys
 
 from spud.bench import write_drive_include, write_probe_include
 from spud.models import ModelError, channel_model, model_lines
+from spud.netlist import NetlistError
 from spud.spec import SpecError, flip_capacitances, load_channel_spec, step_time
 from spud.stress import StressError
 from spud.views import ViewError, load_sizing, write_views
@@ -120,7 +121,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (ViewError, SpecError, ModelError, UsageError, StressError) as error:
+    except (ViewError, SpecError, ModelError, UsageError, StressError, NetlistError) as error:
         print(f"spud: {error}", file=sys.stderr)
         return 1
     return 0

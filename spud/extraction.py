@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from spud.stress import split_tokens
+from spud.netlist import split_tokens
 
 # Magic writes one device per finger. Fingers on the same gate, bulk and pair
 # of diffusion nets become one instance with m, which ngspice multiplies

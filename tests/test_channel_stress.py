@@ -7,7 +7,7 @@ import pytest
 from bench_runner import BENCHES, ROOT, post_command, read_figures, run_bench, run_command
 from spud.bench import drive_parameters
 from spud.cli import spice_value
-from spud.stress import read_waveform
+from spud.raw import read_waveform
 
 STRESS_DECK = BENCHES / "adiabatic_channel_stress.sp"
 STOP_DECK = BENCHES / "adiabatic_channel_stop_into_idle.sp"

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from spud.stress import StressError, main, measure, probe_nets, read_waveform
+from spud.raw import RawError, read_waveform
+from spud.stress import StressError, main, measure, probe_nets
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "stress"
@@ -573,7 +574,7 @@ def test_broken_raw_file_fails(tmp_path, case):
     content, message = RAW_FAILURES[case]
     wave = tmp_path / "broken.raw"
     wave.write_bytes(content)
-    with pytest.raises(StressError) as error:
+    with pytest.raises(RawError) as error:
         read_waveform(wave)
     assert str(error.value).startswith(f"{wave}: ")
     assert message in str(error.value)
