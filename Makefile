@@ -9,7 +9,7 @@ FLIP_SWITCH = build/gds/flip_switch.gds build/gds/flip_switch_bare.gds
 NONOVERLAP = build/gds/nonoverlap_cell.gds
 LAYOUTS = $(FLIP_SWITCH) $(NONOVERLAP)
 
-.PHONY: all netlists benches layouts signoff test test-first test-second clean
+.PHONY: all netlists benches layouts signoff yield test test-first test-second clean
 
 all: signoff
 
@@ -44,10 +44,19 @@ signoff: netlists benches layouts
 	signoff run signoff/nonoverlap_cell.toml
 	signoff run signoff/adiabatic_channel.toml
 
+# YIELD
+# 200 mismatch samples at ss_low through the runner, on the schematic until
+# the channel is drawn. A stopped run goes on where it stopped.
+YIELD_RUN = build/runs/yield_schematic
+
+yield: netlists benches
+	$(PYTHON) -m spud montecarlo --samples 200 --run $(notdir $(YIELD_RUN)) --resume
+
 # TESTS
 # Two halves of about equal processor time run side by side, because most
 # tests run one simulation at a time and CI has two cores.
-TESTS_FIRST = tests/test_benches.py tests/test_drive.py tests/test_bench_inputs.py tests/test_faults.py tests/test_views.py
+TESTS_FIRST = tests/test_benches.py tests/test_drive.py tests/test_bench_inputs.py tests/test_faults.py tests/test_views.py \
+	tests/test_runner_channel_point.py
 TESTS_SECOND = $(filter-out $(TESTS_FIRST),$(wildcard tests/test_*.py))
 
 test: netlists benches
