@@ -49,7 +49,7 @@ The design review of the channel plan has seven serious findings in its section 
      - ``set rndseed`` in .spiceinit does not fix the mismatch draws of ngspice-45, and ``reset`` draws again, so the two modes of one sample saw different devices.
      - serious
      - The SPUD runner renders ``.option seed=N`` into every deck, and a test runs one sample twice and across the mode change and requires identical figures. signoff states that it sets the seed of its own runs and keeps a sample's mismatch across ``alterparam`` and ``reset``, so the finding bears on the SPUD runner.
-     - The repeat test of the SPUD runner. Not built yet. The runner has no issue yet.
+     - The repeat test of the SPUD runner in tests/test_runner_channel_sample.py runs one sample of the channel's drive deck at ss_low with seed 3 twice, and its class-D half against a deck that runs the same sample in class-D mode from the start with no ``reset``. Every measured line must be identical, and is. The runner's 40 samples at ss_low equal signoff's in every figure, as the design notes "SPUD runner" give.
    * - S6
      - A 20 s deck was assumed where stand-ins took 41 to 88 s, and fault rows re-simulated every point of a locked row, which put CI at 66 to 186 minutes against 60.
      - serious
@@ -94,7 +94,7 @@ The design review of the channel plan has seven serious findings in its section 
      - ``make yield`` runs 200 samples, which take about 25 minutes on 8 cores and several hours on 2 cores.
      - minor
      - The project overview states the time, and the run stays out of CI.
-     - No test is needed. The statement stands in the project overview, and ``make yield`` itself is not built yet.
+     - No test is needed. ``make yield`` ran its 200 samples on the schematic in 18 min 5 s on six workers, 107 processor minutes, as the report "Yield at ss_low" gives. The project overview states the cost, and the run stays out of CI.
 
 Cases of issue 6
 ----------------

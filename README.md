@@ -9,10 +9,10 @@ The channel is a full H-bridge with four flipping MiM capacitors (n = 4). Each c
 SPUD keeps the whole design in one sizing file, design/sizing.toml. The netlist writer, the Magic layout generator and the bench post scripts all read it.
 
 - Its models predict Vflip from charge balance, the published efficiency, the supply charge of both drive modes and the steady state of the transducer.
-- Its runner runs ngspice decks with fixed seeds on a local process pool.
+- Its runner runs ngspice decks at the corners and mismatch samples of a row, with fixed seeds, on a local process pool or a Dask cluster.
 - Its optimiser sizes the switches, the flipping capacitors and the non-overlap time in stages, from the models up to Monte Carlo on the extracted channel.
 
-The models are built, and `spud model` prints them for the locked load and the sizes in design/sizing.toml, or for `--x` or `--cf` given on the command line. The design notes "SPUD models" in doc/ describe them. The runner and the optimiser are not built yet and stand on the pending list.
+The models are built, and `spud model` prints them for the locked load and the sizes in design/sizing.toml, or for `--x` or `--cf` given on the command line. The design notes "SPUD models" in doc/ describe them. The runner is built, with `spud sweep`, `spud montecarlo`, `spud yield` and `spud compare`, and the design notes "SPUD runner" describe it. The optimiser is not built yet and stands on the pending list.
 
 Two cells are drawn. Each has its design notes in doc/ and a configuration that signs it off against its own rows over the six corners of the channel.
 
@@ -25,7 +25,7 @@ The channel, adiabatic_channel, is a sized netlist with the design notes "Channe
 
 The project needs `signoff`, which judges what we built and builds nothing itself. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and it is not a sign-off.
 
-It also needs ngspice 45, Magic, Netgen and KLayout on PATH, the sky130A kit in `$PDK_ROOT`, and Python 3.11 or newer. The spud package depends on numpy, sympy and matplotlib, and its tests on pytest.
+It also needs ngspice 45, Magic, Netgen and KLayout on PATH, the sky130A kit in `$PDK_ROOT`, and Python 3.11 or newer. The spud package depends on numpy, sympy, matplotlib and tqdm. Its tests need pytest and Dask's distributed package, which the runner also takes for `--scheduler` (the `cluster` extra).
 
 ## Setting up a fresh machine
 
@@ -45,6 +45,7 @@ make test
 | `benches` | writes the channel decks' load, timing and start state, and the nets that the stress decks save, under build/bench/ |
 | `layouts` | draws the layouts under build/ with Magic |
 | `signoff` | runs `signoff run` on every configuration |
+| `yield` | runs 200 mismatch samples at ss_low through the runner, and prints the yield figures |
 | `test` | runs the unit tests |
 
 CI runs `.ci/run`. It installs any missing Debian package and the spud package with its test extra (`pip install -e '.[test]'`), runs `make test` and then `make`, and prints the pending list. It fails unless signoff/flip_switch.toml and signoff/adiabatic_channel.toml both end `SIGNOFF OPEN`, with every open item on the pending list. Any further configuration, signoff/nonoverlap_cell.toml among them, must end `SIGNOFF PASS`. The script works with an empty HOME.
@@ -89,9 +90,21 @@ signoff/pending holds one row for each item that is not met yet, as a key, two s
 
 The folders of parts that are not built yet, such as rules/, xschem/ and veriloga/, appear when those parts land.
 
-## Yield run
+## Runner and yield run
 
-`make yield` is planned and not built yet. It will run 200 mismatch samples at ss_low through the SPUD runner on the extracted netlist. It is not part of CI, because it takes about 25 minutes on 8 cores at 60 s a deck and several hours on 2 cores. It stands on the pending list until it exists.
+The runner's commands, its run folders and its comparisons with signoff are described in the design notes "SPUD runner". `make yield` runs 200 mismatch samples at ss_low through it, on the schematic until the channel is drawn, and prints the pass count, the one-sided 95% Clopper-Pearson lower bound of the yield and the yield that the margins give, with the run folder. It is not part of CI, because its 200 drive decks take about 100 processor minutes. The report "Yield at ss_low" in doc/ gives its last run, and `make yield` goes on with a stopped run where it stopped.
+
+A corner sweep loads each corner's models once and steps its four points inside the process. Against the same 24 points run as 24 processes, that saved nothing we could measure.
+
+| run | processor time |
+|---|---|
+| 24 drive points in 6 corner jobs, `spud sweep` (run timing_per_corner) | 781.0 s |
+| the same 24 points in 24 jobs, `spud sweep --per-point` (run timing_per_point) | 778.9 s |
+| ratio of the per-point run to the per-corner run | 0.997 |
+| one model load, the ss_low models with the channel, median of 5 | 0.81 s |
+| one `alterparam` and `reset` of the same deck, mean of 10 in each of 5 runs | 0.25 s |
+
+The two sweeps ran side by side on three cores each, with a Monte Carlo run on two more. The saving that the loads predict is 18 loads less 18 resets, about 10 s or 1.3% of the sweep, and it is smaller than the spread between runs. An earlier run of the same corner sweep (run sweep_drive), on two cores beside a sign-off on four, took 716.6 s.
 
 ## CI time
 
