@@ -5,12 +5,12 @@ from pathlib import Path
 
 from spud.bench import write_drive_include, write_probe_include
 from spud.compare import (SAMPLE_TOLERANCE, SWEEP_TOLERANCE, CompareError, compare_samples, compare_sweep,
-                          done_records, read_values)
+                          done_records, judge, read_values)
 from spud.drive import DriveError, read_limits
 from spud.models import ModelError, channel_model, model_lines
 from spud.netlist import NetlistError
-from spud.spec import SpecError, flip_capacitances, load_channel_spec, step_time
 from spud.runner import RESULTS, RunnerError, load_setup, montecarlo_jobs, read_results, run, sweep_jobs
+from spud.spec import SpecError, flip_capacitances, load_channel_spec, step_time
 from spud.stress import StressError
 from spud.views import ViewError, load_sizing, write_views
 from spud.yields import YieldError, yield_figures, yield_lines
@@ -152,12 +152,12 @@ def compare(arguments):
         differences = compare_sweep(records, read_values(signoff / "spec" / "values.csv"), rows)
         tolerance, disagree = SWEEP_TOLERANCE, False
 
-    worst = max(differences, key=lambda difference: difference.relative)
-    over = [difference for difference in differences if difference.relative > tolerance]
+    worst, over = judge(differences, tolerance)
     for difference in over:
         print(f"over {tolerance:.1%}: {difference.what} at {difference.where}, runner {difference.runner:.7g}, "
               f"signoff {difference.signoff:.7g}")
-    print(f"{len(differences)} figures compared, the largest difference {worst.relative:.4%} "
+    identical = sum(difference.runner == difference.signoff for difference in differences)
+    print(f"{len(differences)} figures compared, {identical} identical, the largest difference {worst.relative:.4%} "
           f"({worst.what} at {worst.where}), {len(over)} over {tolerance:.1%}")
     if over or disagree:
         raise UsageError("the runner and signoff disagree")

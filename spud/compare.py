@@ -135,3 +135,12 @@ def compare_samples(records, signoff_bench_folder, figure="pass_margin"):
         Difference(f"mean {figure}", where, statistics.fmean(ours), statistics.fmean(theirs)),
         Difference(f"deviation {figure}", where, statistics.stdev(ours), statistics.stdev(theirs)),
     ]
+
+
+# VERDICT
+
+def judge(differences, tolerance):
+    if not differences:
+        raise CompareError("nothing was compared")
+    worst = max(differences, key=lambda difference: difference.relative)
+    return worst, [difference for difference in differences if difference.relative > tolerance]

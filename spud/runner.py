@@ -349,13 +349,36 @@ def render_deck(setup, bench, job, folder, library=None):
     return "\n".join(lines) + "\n"
 
 
-def bench_key(setup, bench):
-    digest = hashlib.sha256()
-    deck, post = setup.benches[bench]
-    for path in (deck, *setup.cells):
-        digest.update(Path(path).read_bytes())
-    digest.update((post or "").encode())
+# The files that a deck includes from the project, followed down, so that a
+# changed cell or bench input changes the deck's hash. The kit's models are
+# left out, because PDK_ROOT is fixed for a machine.
+def project_includes(text, base, root, found=None):
+    found = [] if found is None else found
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0].lower() not in (".include", ".inc", ".lib"):
+            continue
+        path = (Path(base) / words[1].strip("\"'")).resolve()
+        if not path.is_relative_to(root) or path in found:
+            continue
+        if not path.is_file():
+            raise RunnerError(f"{path}, which a deck includes, is missing")
+        found.append(path)
+        project_includes(path.read_text(), path.parent, root, found)
+    return found
+
+
+def content_hash(text, root, base):
+    digest = hashlib.sha256(text.encode())
+    for path in project_includes(text, base, root):
+        digest.update(path.read_bytes())
     return digest.hexdigest()[:16]
+
+
+def bench_key(setup, bench):
+    deck, post = setup.benches[bench]
+    text = "\n".join([Path(deck).read_text(), *(f".include {cell}" for cell in setup.cells), post or ""])
+    return content_hash(text.replace("$ROOT", str(setup.root)), setup.root, Path(deck).parent)
 
 
 # JOB RUN
@@ -508,7 +531,7 @@ def prepare(setup, bench, jobs, folder, resume, library=None):
     for job in jobs:
         job_folder = folder / job.name
         deck_text = render_deck(setup, bench, job, job_folder, library)
-        deck_sha = hashlib.sha256(deck_text.encode()).hexdigest()[:16]
+        deck_sha = content_hash(deck_text, setup.root, job_folder)
         record = done.get(job.name)
         if record and record["status"] == "done":
             if record["deck_sha"] != deck_sha:

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from spud.compare import SAMPLE_TOLERANCE, SWEEP_TOLERANCE, CompareError, compare_samples, compare_sweep, done_records, read_values
+from spud.compare import (SAMPLE_TOLERANCE, SWEEP_TOLERANCE, CompareError, Difference, compare_samples, compare_sweep,
+                          done_records, judge, read_values)
 
 HEADER = "row,where,value,unit,netlist\n"
 ROWS = {"vflip_ratio": "vflip_ratio", "charge_ratio": "charge_ratio"}
@@ -104,3 +105,20 @@ def test_sample_that_signoff_lacks_fails(tmp_path):
     signoff_sample(tmp_path, "ss_low_sample_1", "garbled")
     with pytest.raises(CompareError, match="not a number"):
         compare_samples(run, tmp_path)
+
+
+# VERDICT
+
+def test_worst_difference_in_both_orders():
+    small = Difference("vflip_ratio", "tt temp=27 vdd=1.8", 0.6001, 0.6)
+    large = Difference("charge_ratio", "tt temp=27 vdd=1.8", 0.403, 0.4)
+    for differences in ([small, large], [large, small]):
+        worst, over = judge(differences, SWEEP_TOLERANCE)
+        assert worst is large and over == [large]
+
+
+def test_zero_against_zero_and_against_a_value():
+    assert Difference("drift", "tt", 0.0, 0.0).relative == 0
+    assert Difference("drift", "tt", 1e-9, 0.0).relative == float("inf")
+    with pytest.raises(CompareError, match="nothing was compared"):
+        judge([], SWEEP_TOLERANCE)

@@ -1,4 +1,5 @@
 import json
+import shutil
 import signal
 import subprocess
 import sys
@@ -174,6 +175,19 @@ def test_resume_with_a_changed_deck_fails(divider, tmp_path):
     deck.write_text((CASES / "divider.sp").read_text().replace("scale=1", "scale=1.0"))
     with pytest.raises(RunnerError, match="deck changed"):
         quiet_run(with_bench(divider, bench, deck=deck), bench, jobs[:1], tmp_path / "run", resume=True)
+
+
+# The cell netlist is included by path, so only its content tells the change.
+def test_resume_with_a_changed_included_cell_fails(tmp_path):
+    project = tmp_path / "project"
+    shutil.copytree(CASES, project / "tests" / "cases" / "runner")
+    setup = runner.load_setup("tests/cases/runner/divider.toml", project)
+    bench, jobs = runner.sweep_jobs(setup, "current")
+    quiet_run(setup, bench, jobs[:1], tmp_path / "run")
+    cell = project / "tests" / "cases" / "runner" / "divider.spice"
+    cell.write_text(cell.read_text().replace("l=5", "l=6"))
+    with pytest.raises(RunnerError, match="deck changed"):
+        quiet_run(setup, bench, jobs[:1], tmp_path / "run", resume=True)
 
 
 def test_expected_time_comes_from_the_last_run(divider, tmp_path):

@@ -48,8 +48,8 @@ A corner job is named after its corner, a per-point job after its corner and poi
 | field of a record | meaning |
 |---|---|
 | job, corner, seed, mismatch | what ran |
-| bench, bench_sha | the bench, and a hash of its deck, the cells and the post script |
-| deck_sha | a hash of the composed deck |
+| bench, bench_sha | the bench, and a hash of its deck, the cells, the project files they include and the post script |
+| deck_sha | a hash of the composed deck and of every project file it includes, such as the cells and the bench inputs |
 | status, error | done, or failed with the message |
 | cpu_seconds | user and system time of ngspice and the post scripts |
 | points | temperature, supply, folder and figures of each point, empty for a failed job |
@@ -78,7 +78,7 @@ A job fails on any of the following, and its record says which, with the job, it
 - A line of post.log does not read as `name = value` with a finite number.
 - A figure that a row of the configuration takes from the bench is missing.
 
-A failed job is kept in the result file with status failed and no figures, so it never counts as a pass or a zero. `spud yield` and `spud compare` refuse a run that holds a failed job. `--resume` reruns failed jobs and skips done ones, and it stops with an error when a done job's composed deck has changed since it ran. A run folder that already holds a run is refused without `--resume`, so that two runs never mix.
+A failed job is kept in the result file with status failed and no figures, so it never counts as a pass or a zero. `spud yield` and `spud compare` refuse a run that holds a failed job. `--resume` reruns failed jobs and skips done ones, and it stops with an error when a done job's deck has changed since it ran, in its own text or in a project file that it includes. The kit's model files are left out of that hash, because PDK_ROOT does not change under a run. A run folder that already holds a run is refused without `--resume`, so that two runs never mix.
 
 A stopped run keeps every job that finished, because each record is written and synced as its job ends. A job that was running when the run stopped has no record and runs again on `--resume`.
 

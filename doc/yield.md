@@ -29,7 +29,7 @@ The first 40 samples read 40 passes, a mean margin of 3.393% and a deviation of 
 
 The 200 samples took 6,422 processor seconds, 26.2 to 47.4 s a sample and 32.1 s on average, and 18 min 5 s of wall time on six workers pinned to six of the machine's eight cores. Other runs used the remaining two cores for part of that time.
 
-The run used the runner of this change before its last edits, which added the handling of a stop by SIGTERM and the refusal of a figure printed twice. Neither changes a composed deck or a figure, and `spud yield` of the committed code reads the run folder to the figures above.
+The run used the runner of this change before its last edits. Those added the handling of a stop by SIGTERM, the refusal of a figure printed twice, and the project files that a deck includes to the hash that `--resume` checks. None of them changes a composed deck or a figure, and `spud yield` of the committed code reads the run folder to the figures above. Because the hash changed, `make yield` would take that folder's jobs as changed decks and refuse to resume it.
 
 ## Open
 
