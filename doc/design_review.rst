@@ -94,7 +94,7 @@ The design review of the channel plan has seven serious findings in its section 
      - ``make yield`` runs 200 samples, which take about 25 minutes on 8 cores and several hours on 2 cores.
      - minor
      - The project overview states the time, and the run stays out of CI.
-     - No test is needed. ``make yield`` ran its 200 samples on the schematic in 18 min 5 s on six workers, 107 processor minutes, as the report "Yield at ss_low" gives. The project overview states the cost, and the run stays out of CI.
+     - No test is needed. ``make yield`` ran its 200 samples on the schematic in 11 min 50 s on eight workers, 94 processor minutes, as the report "Yield at ss_low" gives. The project overview states the cost, and the run stays out of CI.
 
 Cases of issue 6
 ----------------

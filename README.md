@@ -104,19 +104,19 @@ A corner sweep loads each corner's models once and steps its four points inside 
 | one model load, the ss_low models with the channel, median of 5 | 0.81 s |
 | one `alterparam` and `reset` of the same deck, mean of 10 in each of 5 runs | 0.25 s |
 
-The two sweeps ran side by side on three cores each, with a Monte Carlo run on two more. The saving that the loads predict is 18 loads less 18 resets, about 10 s or 1.3% of the sweep, and it is smaller than the spread between runs. An earlier run of the same corner sweep (run sweep_drive), on two cores beside a sign-off on four, took 716.6 s.
+The two sweeps ran side by side on three cores each, with a Monte Carlo run on two more. The saving that the loads predict is 18 loads less 18 resets, about 10 s or 1.3% of the sweep, and it is smaller than the spread between runs. Other runs of the same corner sweep took 716.6 s on two cores beside a sign-off on four, and 636.9 s on a clean clone of commit f554082 with eight workers on an otherwise idle machine, so the load of the machine moves a sweep by more than the model loads do.
 
 ## CI time
 
-We ran `.ci/run` on a clean clone at commit d92eb26, with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, with no other simulation on the machine. It passed, with the channel and the flip switch at SIGNOFF OPEN and the non-overlap cell at SIGNOFF PASS. Processor time is user plus system time. The wall times of the three spec checks are the ones that signoff prints. The deck times come from rerunning run folders of the sign-offs on one core.
+We ran `.ci/run` on a clean clone at commit 9129a84, with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, with no other simulation on the machine. It passed, with the channel and the flip switch at SIGNOFF OPEN and the non-overlap cell at SIGNOFF PASS. Processor time is user plus system time. The wall times of the three spec checks are the ones that signoff prints. The deck times come from rerunning run folders of the sign-offs on one core.
 
 | run | wall time on 2 cores | processor time |
 |---|---|---|
-| `.ci/run`, all of it | 33 min 2 s | 64.9 min |
-| unit tests within it, 337 in two halves side by side | 2 min 58 s | |
-| spec check of `signoff run signoff/flip_switch.toml` | 304 s | |
-| spec check of `signoff run signoff/nonoverlap_cell.toml` | 47 s | |
-| spec check of `signoff run signoff/adiabatic_channel.toml`, on the schematic | 1,418 s | |
+| `.ci/run`, all of it | 30 min 42 s | 60.4 min |
+| unit tests within it, 385 in two halves side by side | 3 min 47 s | |
+| spec check of `signoff run signoff/flip_switch.toml` | 290 s | |
+| spec check of `signoff run signoff/nonoverlap_cell.toml` | 42 s | |
+| spec check of `signoff run signoff/adiabatic_channel.toml`, on the schematic | 1,248 s | |
 | one extracted flip_switch resistance deck with its twin, ss_low, −40 C, 1.62 V, one thread, at commit 2aa6df0 | | 11 s |
 | one extracted flip_switch stress deck, ss_low, −40 C, 1.98 V, nine turn-ons, one thread, at commit 67e835e | | 23 s |
 | one extracted flip_switch handover deck, two level pairs with twins, ss_low, 125 C, 1.62 V, one thread, at commit 2aa6df0 | | 14 s |
@@ -136,7 +136,7 @@ The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mis
 | schematic, decks of commit 61b355c | 33.4 to 34.7 s | 54.2 to 57.5 s | 50 processor minutes | 25 min | 6 min |
 
 - The projection takes 66 drive decks and 12 stress decks at the slowest time of each row, the idle decks at about 2 s each, and two workers that never wait. The run of the table at commit 6ff03b5 took 1,173 s for the channel's spec check, close to it.
-- Since then the stress deck runs class-D mode as well, which adds 12 to 13% to it in pairs on this machine, and in those pairs this machine ran the same drive deck about 40% slower than in the pairs of the table, as the design notes "Channel" give in the section "The class-D stress run". The CI run at commit d92eb26 above took 1,418 s for the channel's spec check and 33 min 2 s in all.
+- Since then the stress deck runs class-D mode as well, which adds 12 to 13% to it in pairs on this machine, and in those pairs this machine ran the same drive deck about 40% slower than in the pairs of the table, as the design notes "Channel" give in the section "The class-D stress run". The CI run at commit 9129a84 above took 1,248 s for the channel's spec check and 30 min 42 s in all, and one at commit d92eb26 took 1,418 s and 33 min 2 s. The runner's tests at commit 9129a84 brought the unit tests from 2 min 58 s to 3 min 47 s, most of it in the two tests that run the channel's drive deck five times.
 - Earlier CI runs took 46 to 59 minutes, of which 35 to 42 went to the channel's spec check, at commits 61b355c, e6267a0 and 9baaa71 with the decks of the last row. Other simulations shared the machine during those runs, and the same decks took about 30% longer in our runs beside six others than in pairs on an otherwise idle machine.
 - The extracted cells come from `signoff extract` with capacitance only, and `python3 -m spud.extraction` merges the fingers that Magic extracts one by one into instances with `m`. Without the merge the extracted drive deck took 53.7 to 67.0 s on the old decks.
 - The drive deck keeps within the plan's 45 processor seconds with the extracted cells, and the stress deck within its 100 s. The extracted channel will also hold the H-bridge, capacitor 4's switches, the MiM units and its wiring, and stands on the pending list as planned:run:channel_extracted_deck_time until its decks are measured.

@@ -84,7 +84,7 @@ A stopped run keeps every job that finished, because each record is written and 
 
 ## Against a second simulation
 
-Each check below ran the netlists and benches of commit 2ad913b, which this change leaves as they were. signoff's figures come from `signoff run signoff/adiabatic_channel.toml --only spec -j 4` on a clean clone of that commit.
+signoff's figures come from `signoff run signoff/adiabatic_channel.toml --only spec -j 4` on a clean clone of commit 2ad913b, whose netlists and benches this change leaves as they were. The runner's sweep and samples ran twice, during the work and again on a clean clone of commit f554082 with the committed runner, and both times gave the figures below.
 
 ### Corner sweep
 
@@ -115,7 +115,7 @@ Two unit tests hold these on the channel itself.
 
 A corner job loads its models once and steps its points with `reset`, which re-parses the deck held in memory. In a probe with the channel and the ss_low models and a control section that ran nothing, ngspice took 0.81 s to load and 0.25 s for each `alterparam` and `reset`, against about 30 s for a drive point. The saving is therefore near 1% of a sweep, and the paired sweeps in the README's section "Runner and yield run" did not show it above the spread between runs. We keep the corner jobs, because they cost nothing and keep the models of a corner in one process.
 
-A drive point took 25.9 to 37.8 processor seconds in the per-point sweep, and the 40 samples took 1,342 s in all, 33.6 s each on average, on cores that other runs shared.
+On the clean clone of commit f554082, with the machine otherwise idle and eight workers, the corner sweep took 636.9 processor seconds for its 24 points and the 40 samples 1,185.7 s, about 26.5 and 29.6 s a point.
 
 ## Dask
 

@@ -2,7 +2,7 @@
 
 ## The run
 
-`make yield` ran 200 mismatch samples of the channel's drive deck at ss_low, −40 C and 1.62 V, through the SPUD runner (run folder build/runs/yield_schematic). Sample k took seed k, so samples 1 to 40 are the yield row's 40. The channel has no layout yet, so the samples ran on the schematic, with the flip switches and the non-overlap cells as schematics too.
+`make yield` ran 200 mismatch samples of the channel's drive deck at ss_low, −40 C and 1.62 V, through the SPUD runner (run folder build/runs/yield_schematic, on a clean clone of commit f554082). Sample k took seed k, so samples 1 to 40 are the yield row's 40. The channel has no layout yet, so the samples ran on the schematic, with the flip switches and the non-overlap cells as schematics too.
 
 A sample passes when it meets both vflip_ratio (at least 0.60) and charge_ratio (at most 0.45). Its margin is the smaller of the two relative margins, vflip_ratio over its limit less one and one less charge_ratio over its limit, the pass_margin that the drive bench's post script prints.
 
@@ -27,9 +27,9 @@ The first 40 samples read 40 passes, a mean margin of 3.393% and a deviation of 
 
 ## Cost
 
-The 200 samples took 6,422 processor seconds, 26.2 to 47.4 s a sample and 32.1 s on average, and 18 min 5 s of wall time on six workers pinned to six of the machine's eight cores. Other runs used the remaining two cores for part of that time.
+We ran `make yield` on a clean clone of commit f554082, on all eight cores of an otherwise idle machine. The 200 samples took 5,638 processor seconds, 25.0 to 33.3 s a sample and 28.2 s on average, and `make yield` took 11 min 50 s of wall time with its eight workers.
 
-The run used the runner of this change before its last edits. Those added the handling of a stop by SIGTERM, the refusal of a figure printed twice, and the project files that a deck includes to the hash that `--resume` checks. None of them changes a composed deck or a figure, and `spud yield` of the committed code reads the run folder to the figures above. Because the hash changed, `make yield` would take that folder's jobs as changed decks and refuse to resume it.
+An earlier run of the same 200 samples, with the runner as it stood before its last edits and on six cores beside other runs, gave the same figures in every sample and took 6,422 processor seconds.
 
 ## Open
 
