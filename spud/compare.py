@@ -4,7 +4,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from spud.runner import RunnerError, read_figures, read_results
+from spud.runner import RunnerError, read_figures, read_file, read_results
 
 POINT = re.compile(r"(\w+) temp=(\S+) vdd=(\S+)")
 OTHER_PLACE = re.compile(r"\w+(, .+)?")  # a corner alone, or a corner with the samples' statistic
@@ -33,12 +33,10 @@ class Difference:
 # SIGNOFF'S VALUES
 
 def read_values(path):
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise CompareError(f"{path}: cannot read ({error.strerror})")
-    lines = text.splitlines()
+        lines = read_file(path).splitlines()
+    except RunnerError as error:
+        raise CompareError(str(error))
     if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
         raise CompareError(f"{path}: does not start with the header row,where,value")
 
@@ -65,9 +63,7 @@ def read_values(path):
 def signoff_figures(folder):
     path = Path(folder) / "post.log"
     try:
-        return read_figures(path.read_text(), str(path))
-    except OSError as error:
-        raise CompareError(f"{path}: cannot read ({error.strerror})")
+        return read_figures(read_file(path), str(path))
     except RunnerError as error:
         raise CompareError(str(error))
 

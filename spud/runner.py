@@ -75,11 +75,16 @@ class Setup:
 # The runner reads signoff's own configuration, so that its corners, cells,
 # benches and post scripts are the ones that signoff runs.
 
-def read_config_file(path):
+def read_file(path):
     try:
-        return tomllib.loads(Path(path).read_text())
+        return Path(path).read_text()
     except OSError as error:
         raise RunnerError(f"{path}: cannot read ({error.strerror})")
+
+
+def read_config_file(path):
+    try:
+        return tomllib.loads(read_file(path))
     except tomllib.TOMLDecodeError as error:
         raise RunnerError(f"{path}: not valid TOML ({error})")
 
@@ -276,11 +281,7 @@ def model_lines(library, corner, mismatch):
 # DECKS
 
 def split_deck(path, root):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise RunnerError(f"{path}: cannot read ({error.strerror})")
-    lines = text.replace("$ROOT", str(root)).splitlines()[1:]
+    lines = read_file(path).replace("$ROOT", str(root)).splitlines()[1:]
     starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
@@ -465,13 +466,8 @@ def execute(task):
 # RESULTS
 
 def read_results(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RunnerError(f"{path}: cannot read ({error.strerror})")
     records = {}
-    for line_number, line in enumerate(text.splitlines(), start=1):
+    for line_number, line in enumerate(read_file(path).splitlines(), start=1):
         if not line.strip():
             continue
         try:

@@ -136,7 +136,7 @@ The channel's sign-off runs 66 drive decks, one at each of the 24 points, 40 mis
 | schematic, decks of commit 61b355c | 33.4 to 34.7 s | 54.2 to 57.5 s | 50 processor minutes | 25 min | 6 min |
 
 - The projection takes 66 drive decks and 12 stress decks at the slowest time of each row, the idle decks at about 2 s each, and two workers that never wait. The run of the table at commit 6ff03b5 took 1,173 s for the channel's spec check, close to it.
-- Since then the stress deck runs class-D mode as well, which adds 12 to 13% to it in pairs on this machine, and in those pairs this machine ran the same drive deck about 40% slower than in the pairs of the table, as the design notes "Channel" give in the section "The class-D stress run". The CI run at commit 9129a84 above took 1,248 s for the channel's spec check and 30 min 42 s in all, and one at commit d92eb26 took 1,418 s and 33 min 2 s. The runner's tests at commit 9129a84 brought the unit tests from 2 min 58 s to 3 min 47 s, most of it in the two tests that run the channel's drive deck five times.
+- Since then the stress deck runs class-D mode as well, which adds 12 to 13% to it in pairs on this machine, and in those pairs this machine ran the same drive deck about 40% slower than in the pairs of the table, as the design notes "Channel" give in the section "The class-D stress run". The CI run at commit 9129a84 above took 1,248 s for the channel's spec check and 30 min 42 s in all, and one at commit d92eb26 took 1,418 s and 33 min 2 s. The runner's tests at commit 9129a84 brought the unit tests from 2 min 58 s to 3 min 47 s, most of it in the two tests that run the channel's drive deck, at three points in one and as two samples and a class-D half in the other.
 - Earlier CI runs took 46 to 59 minutes, of which 35 to 42 went to the channel's spec check, at commits 61b355c, e6267a0 and 9baaa71 with the decks of the last row. Other simulations shared the machine during those runs, and the same decks took about 30% longer in our runs beside six others than in pairs on an otherwise idle machine.
 - The extracted cells come from `signoff extract` with capacitance only, and `python3 -m spud.extraction` merges the fingers that Magic extracts one by one into instances with `m`. Without the merge the extracted drive deck took 53.7 to 67.0 s on the old decks.
 - The drive deck keeps within the plan's 45 processor seconds with the extracted cells, and the stress deck within its 100 s. The extracted channel will also hold the H-bridge, capacitor 4's switches, the MiM units and its wiring, and stands on the pending list as planned:run:channel_extracted_deck_time until its decks are measured.
