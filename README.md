@@ -104,7 +104,7 @@ A corner sweep loads each corner's models once and steps its four points inside 
 | one model load, the ss_low models with the channel, median of 5 | 0.81 s |
 | one `alterparam` and `reset` of the same deck, mean of 10 in each of 5 runs | 0.25 s |
 
-The two sweeps ran side by side on three cores each, with a Monte Carlo run on two more. The saving that the loads predict is 18 loads less 18 resets, about 10 s or 1.3% of the sweep, and it is smaller than the spread between runs. Other runs of the same corner sweep took 716.6 s on two cores beside a sign-off on four, and 636.9 s on a clean clone of commit f554082 with eight workers on an otherwise idle machine, so the load of the machine moves a sweep by more than the model loads do.
+The two sweeps ran side by side on three cores each, with a Monte Carlo run on two more, with the runner as it stood during the work, whose decks equal those of the committed runner. The load and reset times come from a probe script that we ran outside the repository. It put the drive deck through the runner at ss_low, −40 C, 1.62 V five times with its control section emptied and five times with ten `alterparam` and `reset` pairs in it, and ngspice flagged the emptied decks for running no analysis only after the load that we timed. The saving that the loads predict is 18 loads less 18 resets, about 10 s or 1.3% of the sweep, and it is smaller than the spread between runs. Other runs of the same corner sweep took 716.6 s on two cores beside a sign-off on four, and 636.9 s on a clean clone of commit f554082 with eight workers on an otherwise idle machine, so the load of the machine moves a sweep by more than the model loads do.
 
 ## CI time
 

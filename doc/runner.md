@@ -120,3 +120,10 @@ On the clean clone of commit f554082, with the machine otherwise idle and eight 
 ## Dask
 
 `--scheduler ADDRESS` sends the same tasks to a Dask scheduler through `distributed.Client`, and the main process still writes the result file. The workers must see the same file system and import the same spud package. A unit test starts a LocalCluster with two worker processes on 127.0.0.1 and no dashboard, runs three corner jobs and two samples of a small divider deck on it, and requires the figures of the local pool.
+
+## Not covered yet
+
+- The runner takes each cell's schematic netlist from the configuration. When the channel is drawn, it needs the extracted netlist that signoff writes, and `make yield` has to run on it before planned:run:yield leaves the pending list.
+- Only the drive bench has run through the runner. The idle bench has no post script, so the runner refuses it, and the stress bench has not been tried.
+- The stop test sends SIGTERM to the runner alone. A Ctrl-C on a terminal also reaches the ngspice processes, whose jobs are then kept as failed and run again on `--resume`. We reasoned this through and did not test it.
+- The Dask path has run only on a LocalCluster on this machine, never on a cluster of several machines.
