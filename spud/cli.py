@@ -9,7 +9,8 @@ from spud.compare import (SAMPLE_TOLERANCE, SWEEP_TOLERANCE, CompareError, compa
 from spud.drive import DriveError, read_limits
 from spud.models import ModelError, channel_model, model_lines
 from spud.netlist import NetlistError
-from spud.runner import RESULTS, RunnerError, load_setup, montecarlo_jobs, read_results, run, sweep_jobs
+from spud.runner import (RESULTS, RunnerError, bench_rows, find_row, load_setup, montecarlo_jobs, read_results, run,
+                         sweep_jobs)
 from spud.spec import SpecError, flip_capacitances, load_channel_spec, step_time
 from spud.stress import StressError
 from spud.views import ViewError, load_sizing, write_views
@@ -107,7 +108,7 @@ def sweep(arguments):
     results, failed = run(setup, bench, jobs, folder, arguments.jobs, arguments.resume, arguments.scheduler)
 
     # FIGURES
-    figure = find_figure(setup, arguments.row)
+    figure = find_row(setup, arguments.row)["figure"].split(".", 1)[1]
     print(f"{'job':<12} {'temp':>6} {'vdd':>6} {figure:>14}")
     for record in sorted(done_records_of(results).values(), key=lambda record: record["job"]):
         for point in record["points"]:
@@ -139,8 +140,7 @@ def compare(arguments):
     setup = load_setup(arguments.config)
     records = done_records(Path(arguments.folder) / RESULTS)
     signoff = Path(arguments.signoff)
-    rows = {row["name"]: row["figure"].split(".", 1)[1] for row in setup.rows
-            if isinstance(row.get("figure"), str) and row["figure"].startswith(f"{arguments.bench}.")}
+    rows = bench_rows(setup, arguments.bench)
     if any(record.get("mismatch") for record in records.values()):
         passes, differences = compare_samples(records, signoff / "spec" / arguments.bench)
         print(f"passes: runner {passes[0]}, signoff {passes[1]} of {len(records)}")
@@ -161,13 +161,6 @@ def compare(arguments):
           f"({worst.what} at {worst.where}), {len(over)} over {tolerance:.1%}")
     if over or disagree:
         raise UsageError("the runner and signoff disagree")
-
-
-def find_figure(setup, row_name):
-    for row in setup.rows:
-        if row.get("name") == row_name:
-            return row["figure"].split(".", 1)[1]
-    raise UsageError(f"no row {row_name}")
 
 
 def done_records_of(results):

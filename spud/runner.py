@@ -6,10 +6,11 @@ import re
 import signal
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
+
+from spud.spec import SpecError, read_text, read_toml
 
 # ngspice reads these at start-up, as in signoff's runs, so that a point run by
 # both is composed alike. One thread per run, because the pool takes the cores.
@@ -75,18 +76,19 @@ class Setup:
 # The runner reads signoff's own configuration, so that its corners, cells,
 # benches and post scripts are the ones that signoff runs.
 
+# The project's own readers, with their errors passed on as the runner's
 def read_file(path):
     try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise RunnerError(f"{path}: cannot read ({error.strerror})")
+        return read_text(path)
+    except SpecError as error:
+        raise RunnerError(str(error)) from None
 
 
 def read_config_file(path):
     try:
-        return tomllib.loads(read_file(path))
-    except tomllib.TOMLDecodeError as error:
-        raise RunnerError(f"{path}: not valid TOML ({error})")
+        return read_toml(path)
+    except SpecError as error:
+        raise RunnerError(str(error)) from None
 
 
 def number(path, where, value):
@@ -175,9 +177,13 @@ def row_points(setup, row, corner):
     return tuple(Point(temp, vdd) for temp in temps for vdd in vdds)
 
 
+def bench_rows(setup, bench):
+    return {row["name"]: row["figure"].split(".", 1)[1] for row in setup.rows
+            if isinstance(row.get("figure"), str) and row["figure"].startswith(f"{bench}.")}
+
+
 def required_figures(setup, bench):
-    return sorted({row["figure"].split(".", 1)[1] for row in setup.rows
-                   if isinstance(row.get("figure"), str) and row["figure"].startswith(f"{bench}.")})
+    return sorted(set(bench_rows(setup, bench).values()))
 
 
 # JOBS
