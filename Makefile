@@ -46,11 +46,10 @@ signoff: netlists benches layouts
 
 # YIELD
 # 200 mismatch samples at ss_low through the runner, on the schematic until
-# the channel is drawn. A stopped run goes on where it stopped.
-YIELD_RUN = build/runs/yield_schematic
-
+# the channel is drawn, in build/runs/yield_schematic. A stopped run goes on
+# where it stopped.
 yield: netlists benches
-	$(PYTHON) -m spud montecarlo --samples 200 --run $(notdir $(YIELD_RUN)) --resume
+	$(PYTHON) -m spud montecarlo --samples 200 --run yield_schematic --resume
 
 # TESTS
 # Two halves of about equal processor time run side by side, because most
